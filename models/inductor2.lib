@@ -2,7 +2,8 @@
 *
 * d is the inner diameter that the kit's LVS deck reports, not the PCell's d; it is converted
 * back below. shunt=0 drops the oxide and substrate branches for netlists that carry them as
-* elements. The series R is held at freq and follows the simulation temperature.
+* elements. The series R is held at freq. Its tc1 carries it from 27 C, ngspice's default TNOM,
+* to the simulation temperature, so a deck must leave tnom at 27.
 *
 * Sources, by title and section:
 *   SG13G2 Process Specification: 1.1 (dielectric constants, field oxide, ILD0), 1.2 (27 C),
@@ -81,8 +82,17 @@
 .param rsub={2*rhosub*depth/area}
 
 * series branch
+* Plain values with tc1: a value that reads temper makes ngspice build a behavioural source,
+* which has no thermal noise. The metals have TC1 only (SG13G2 Process Specification, 2.13).
+* One turn has no underpass, and ngspice would set a zero-ohm R2 to 1e-12 ohm, so it is left
+* out there.
 L1 p n1 {lval}
-R1 n1 m r={rtop*(1 + tctm2*(temper - 27)) + runder*(1 + tctm1*(temper - 27))}
+.if (nr_r == 1)
+R1 n1 m {rtop} tc1={tctm2}
+.else
+R1 n1 n2 {rtop} tc1={tctm2}
+R2 n2 m {runder} tc1={tctm1}
+.endif
 C1 p m {cp}
 
 * oxide and substrate

@@ -78,6 +78,26 @@ print v(p)
     return printed(output, "v(p)")
 
 
+def spice_noise(folder, spiral, temp_c):
+    # 1 A ac into p with m and sub grounded and no shunt: the noise at p is the spiral's own
+    output = ngspice(folder, f"""* inductor2 output noise
+.include {LIBRARY}
+I1 0 p dc 0 ac 1
+{instance(spiral, 0)}
+.options temp={temp_c}
+.control
+set num_threads=1
+set numdgt=10
+noise v(p) I1 lin 1 {F0:g} {F0:g}
+print onoise_spectrum
+.endc
+.end
+""")
+    # tc1 counts from TNOM, which the model takes as 27 C
+    assert f"TEMP = {temp_c:.6f} and TNOM = 27.000000" in output, output
+    return printed(output, "onoise_spectrum")
+
+
 def test_inductance_against_hand_calculation():
     # w 8, s 2.1, d 160, 3 turns: the PCell adds 10 nm per turn, so the turns have inner
     # diameters 160, 180.22 and 200.44 um and d_out = 200.44 + 2*8 = 216.44 um
@@ -97,6 +117,60 @@ def test_dc_resistance_against_hand_calculation():
     hand = 0.011 * tm2 / 8 + 0.018 * tm1 / 8 + 6 * 1.1 / 16
     assert hand == pytest.approx(3.352, abs=2e-3)
     assert Spiral(8, 2.1, 160, 3).resistance(0.0, 27.0) == pytest.approx(hand, rel=1e-4)
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_noise_against_hand_calculation(tmp_path, temp_c):
+    # w 8, s 2.1, d 160, 3 turns: lengths in um as in the DC test
+    tm2 = 8 * math.tan(math.pi / 8) * ((160 + 8) + (180.22 + 8) + (200.44 + 8))
+    tm1 = 2 * (30 + 2 * 10.1 + 4) + 2 * (2 * math.sqrt(2) * 8 + 2.243 * 2.1 + 0.04)
+    mu0 = 4e-7 * math.pi
+
+    # TopMetal2, 3 um at 11 mohm/sq: current crowding outweighs the skin effect
+    depth_tm2 = math.sqrt(0.011 * 3e-6 / (math.pi * mu0 * F0))
+    skin_tm2 = 3e-6 / (depth_tm2 * (1 - math.exp(-3e-6 / depth_tm2)))
+    f_crit = 3.1 / (2 * math.pi * mu0) * (8e-6 + 2.1e-6) / 8e-6 ** 2 * 0.011
+    crowding = 1 + 0.1 * (F0 / f_crit) ** 2
+    assert (skin_tm2, crowding) == (pytest.approx(2.020, abs=2e-3), pytest.approx(2.282, abs=2e-3))
+
+    # TopMetal1, 2 um at 18 mohm/sq: skin effect
+    depth_tm1 = math.sqrt(0.018 * 2e-6 / (math.pi * mu0 * F0))
+    skin_tm1 = 2e-6 / (depth_tm1 * (1 - math.exp(-2e-6 / depth_tm1)))
+    assert skin_tm1 == pytest.approx(1.605, abs=2e-3)
+
+    # series R, TC1 3800 ppm/K on TopMetal2, 3700 ppm/K on TopMetal1 and its TopVia2 landings
+    def resistance(temp):
+        rise = temp - 27
+        top = 0.011 * tm2 / 8 * crowding * (1 + 3.8e-3 * rise)
+        under = (0.018 * tm1 / 8 * skin_tm1 + 6 * 1.1 / 16) * (1 + 3.7e-3 * rise)
+        return top + under
+
+    assert resistance(27) == pytest.approx(6.872, abs=2e-3)
+    spiral = Spiral(8, 2.1, 160, 3)
+    assert spiral.resistance(F0, temp_c) == pytest.approx(resistance(temp_c), rel=1e-6)
+
+    # Cp of six 8 x 8 um crossings at 13 aF/um2 across R and the 3.110 nH: Re Z gains 0.7%
+    omega = 2 * math.pi * F0
+    cp = 6 * 8 * 8 * 13e-18
+
+    def real_z(temp):
+        return (1 / (1 / (resistance(temp) + 1j * omega * 3.110e-9) + 1j * omega * cp)).real
+
+    assert real_z(temp_c) / resistance(temp_c) - 1 == pytest.approx(0.0073, abs=3e-4)
+
+    def hand(noise_temp, resistor_temp):
+        return 4 * 1.380649e-23 * (noise_temp + 273.15) * real_z(resistor_temp)
+
+    # Compared as ratios: pytest.approx's default abs of 1e-12 would pass any V2/Hz, even 0.
+    noise = spice_noise(tmp_path, spiral, temp_c)
+    assert noise > 0
+    assert abs(noise ** 2 / hand(temp_c, temp_c) - 1) < 0.02
+
+    # a factor 2 or the other temperature in kT, in R or in both would show
+    other = 85.0 if temp_c == 27.0 else 27.0
+    for wrong in (2 * hand(temp_c, temp_c), hand(temp_c, temp_c) / 2, hand(other, other),
+                  hand(other, temp_c), hand(temp_c, other)):
+        assert abs(noise ** 2 / wrong - 1) > 0.02
 
 
 @pytest.mark.parametrize("geometry", [(8.0, 2.1, 100.0, 2), (10.0, 2.1, 160.0, 4),
@@ -123,7 +197,8 @@ def test_shunt_branch_matches_ngspice(tmp_path):
     assert expected == pytest.approx(alone, rel=1e-9)
 
 
-@pytest.mark.parametrize("geometry", [(8.0, 2.1, 140.0, 3), (12.0, 2.1, 200.0, 2)])
+@pytest.mark.parametrize("geometry", [(8.0, 2.1, 140.0, 3), (12.0, 2.1, 200.0, 2),
+                                      (8.0, 2.1, 60.0, 1)])
 def test_resistance_follows_temperature(tmp_path, geometry):
     spiral = Spiral(*geometry)
     low, high = 0.0037 * 58, 0.0038 * 58
