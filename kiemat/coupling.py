@@ -214,7 +214,7 @@ def netlist_spirals(path):
             spiral = Spiral.from_deck(geometry["w"], geometry["s"], geometry["d"], geometry["nr_r"])
         except (pex.PexError, ValueError) as error:
             raise CouplingError(f"{path}: {instance.name}: {error}") from None
-        found[instance.name] = (instance.nodes[0], instance.nodes[1], spiral)
+        found[instance.name] = (pex.written_net(instance.nodes[0]), pex.written_net(instance.nodes[1]), spiral)
     if not found:
         raise CouplingError(f"{path} holds no inductor2")
     return found

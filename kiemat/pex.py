@@ -1,4 +1,4 @@
-"""Own extraction of a drawn cell: kpex 2.5D netlist plus each spiral's shunt branch as elements."""
+"""Own extraction of a drawn cell: kpex 2.5D RC netlist plus each spiral's shunt branch as elements."""
 
 import argparse
 import json
@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,8 +18,19 @@ SPIRAL = "inductor2"
 KPEX_SPIRAL = "inductor"
 TIES = ("ptap1", "ntap1")
 SIZE_TOLERANCE = 0.01
-KPEX_OPTIONS = ["--pdk", "ihp-sg13g2", "--2.5D", "--mode", "CC", "--blackbox", "y",
-                "--exclusion-markers", "tie", "--threads", "1"]
+KPEX_OPTIONS = ["--pdk", "ihp-sg13g2", "--2.5D", "--blackbox", "y", "--exclusion-markers", "tie",
+                "--threads", "1"]
+
+# kpex names a piece of a net NET.$N.LAYER, or NET.PN.LAYER where a device terminal sits
+PIECE = re.compile(r"(?P<net>[^.]+)\.(?:\$\d+|P\d+)\.(?P<layer>\w+)")
+
+# sheet resistance temperature coefficients, SG13G2 Process Specification, 2.13; it gives none for
+# vias and contacts, so a resistor between two layers keeps its 27 C value
+METAL_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5e-3, "Metal5": 3.5e-3,
+             "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3}
+
+# the one check problem that kpex may report: a labelled net that the schematic has as no pin
+UNPINNED = re.compile(r"the netlist has ports without pins? in the schematic: (?P<names>.+?)(?: and (?P<more>\d+) more)?")
 
 # body or substrate terminal of each kit model, by position
 BODY = {"npn13g2": 3, "rppd": 2, "rhigh": 2, "rsil": 2, "inductor2": 2,
@@ -37,6 +49,22 @@ class PexError(Exception):
     pass
 
 
+def net_of(node):
+    """The net of a node, which kpex may have split into pieces."""
+    match = PIECE.fullmatch(node)
+    return match["net"] if match else node
+
+
+def written_net(node):
+    """The net of a node of the netlist that postprocess writes, where pieces are NET__N."""
+    return re.sub(r"__\d+(?:_\d+)?$", "", node)
+
+
+def layer_of(node):
+    match = PIECE.fullmatch(node)
+    return match["layer"] if match else None
+
+
 @dataclass
 class Instance:
     name: str
@@ -53,6 +81,7 @@ class Element:
     b: str
     value: float
     line: int = 0
+    tc1: float = 0.0
 
 
 @dataclass
@@ -126,15 +155,18 @@ def read_netlist(text, source, cell=None):
         elif keyword[0] == "x":
             current.instances.append(_instance(words, number, fail))
         elif keyword[0] in "cr":
-            if len(words) != 4:
+            extra = words[4:]
+            if len(words) < 4 or (extra and (keyword[0] == "c" or len(extra) > 1 or
+                                             not extra[0].lower().startswith("tc1="))):
                 fail(number, f"cannot read '{line[:80]}'")
             try:
                 value = spice_number(words[3])
+                tc1 = spice_number(extra[0][4:]) if extra else 0.0
             except ValueError as error:
                 fail(number, str(error))
             if value < 0:
                 fail(number, f"{words[0]} has a negative value")
-            element = Element(words[0], words[1], words[2], value, number)
+            element = Element(words[0], words[1], words[2], value, number, tc1)
             (current.capacitors if keyword[0] == "c" else current.resistors).append(element)
         else:
             fail(number, f"cannot read '{line[:80]}'")
@@ -206,10 +238,12 @@ def kpex_schematic(schematic, ground, substrate=SUBSTRATE, ties=()):
 
 # kpex run
 
-def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log):
+def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC"):
+    """kpex's netlist, its warnings, and the problems of its own netlist check. The check fails the run
+    after the netlist is written, so a failed run with check problems alone still gives a netlist."""
     result = run_dir / "result.json"
     result.unlink(missing_ok=True)
-    command = [str(kpex), "extract", *KPEX_OPTIONS, "--gds", str(gds), "--schematic", str(schematic_copy),
+    command = [str(kpex), "extract", *KPEX_OPTIONS, "--mode", mode, "--gds", str(gds), "--schematic", str(schematic_copy),
                "--cell", cell, "--out-dir", str(run_dir), "--out-result", str(result)]
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")
@@ -219,18 +253,21 @@ def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log):
         report = json.loads(result.read_text()) if result.is_file() else {}
     except ValueError:
         raise PexError(f"cannot read kpex's result file {result}; see {log}") from None
-    if status != 0:
-        errors = "; ".join(report.get("errors", [])[:3])
-        raise PexError(f"kpex exited with status {status}" + (f" ({errors})" if errors else "") + f"; see {log}")
+    errors = report.get("errors", [])
+    problems = report.get("check_problems", [])
+    checked_only = bool(problems) and all("inconsistent with the LVS netlist" in error for error in errors)
+    if status != 0 and not checked_only:
+        shown = "; ".join(errors[:3])
+        raise PexError(f"kpex exited with status {status}" + (f" ({shown})" if shown else "") + f"; see {log}")
     netlists = [Path(entry["path"]) for entry in report.get("files", [])
                 if entry.get("kind") == "netlist" and entry.get("format", "spice") == "spice"]
     if not netlists or not netlists[0].is_file():
         raise PexError(f"kpex wrote no SPICE netlist; see {log}")
-    return netlists[0], report.get("warnings", [])
+    return netlists[0], report.get("warnings", []), problems
 
 
 def extract(kpex, gds, schematic, run_dir, ground):
-    """Run kpex, and once more with the tie cells it found if it could not name the devices."""
+    """kpex in RC mode, after a capacitance-only pass that finds the tie cells."""
     if not (Path(kpex).is_file() and os.access(kpex, os.X_OK)) and not shutil.which(str(kpex)):
         raise PexError(f"kpex not found at {kpex}")
     if not Path(gds).is_file():
@@ -239,25 +276,90 @@ def extract(kpex, gds, schematic, run_dir, ground):
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
 
+    # A quick capacitance-only pass finds the tie cells. The deck reports each ptap1 as a device
+    # between a net and the substrate, and kpex names devices only where the two circuits agree
+    # exactly, so the copy for the RC pass must hold every tie too.
     copy = run_dir / f"{schematic.name}_kpex.spice"
     copy.write_text(kpex_schematic(schematic, ground))
-    path, warnings = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_first.log")
-    found = read_netlist(path.read_text(), path, schematic.name)
-    if not missing_devices(schematic, found):
-        return found, path, warnings
+    path, _, _ = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_ties.log", mode="CC")
+    first = read_netlist(path.read_text(), path, schematic.name)
+    if missing_devices(schematic, first):
+        ties = [instance for instance in first.instances if instance.model.lower() in TIES]
+        nets = {net_of(node) for instance in first.instances for node in instance.nodes}
+        substrate = SUBSTRATE if SUBSTRATE in nets else ground
+        copy.write_text(kpex_schematic(schematic, ground, substrate, ties))
 
-    # The deck reports each ptap1 as a device between a net and the substrate, and kpex names
-    # devices only where the two circuits agree exactly, so the copy must hold every tie too.
-    ties = [instance for instance in found.instances if instance.model.lower() in TIES]
-    nets = {node for instance in found.instances for node in instance.nodes}
-    substrate = SUBSTRATE if SUBSTRATE in nets else ground
-    copy.write_text(kpex_schematic(schematic, ground, substrate, ties))
-    path, warnings = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_second.log")
+    path, warnings, problems = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_rc.log")
     found = read_netlist(path.read_text(), path, schematic.name)
+    notes = []
     if missing_devices(schematic, found):
         found = named_by_nets(schematic, found, ground)
-        warnings = [*warnings, "kpex kept its own device names; kiemat.pex named the devices by their labelled nets"]
-    return found, path, warnings
+        notes.append("kpex kept its own device names; kiemat.pex named the devices by their labelled nets")
+    return found, path, warnings, problems, notes
+
+
+def unpinned_ports(problems, found, schematic, labelled):
+    """kpex's netlist check finds the nets that the layout labels for the benches as ports with no pin in
+    the schematic. They are taken only if the complaint names exactly the labelled nets of the schematic."""
+    pins = {port.lower() for port in schematic.ports}
+    extra = sorted(port for port in found.ports if port.lower() not in pins and port != SUBSTRATE)
+    nets = {node.lower() for instance in schematic.instances for node in instance.nodes}
+    probed = sorted(name for name in labelled if name.lower() not in pins)
+    for problem in problems:
+        match = UNPINNED.fullmatch(problem.strip())
+        if not match:
+            raise PexError(f"kpex's netlist check says: {problem}")
+        shown = [name.strip() for name in match["names"].split(",")]
+        count = len(shown) + int(match["more"] or 0)
+        if not set(shown) <= set(extra) or count != len(extra):
+            raise PexError(f"kpex's netlist check names {count} ports without pin ({problem}), and its "
+                           f"netlist has {len(extra)} such ports ({', '.join(extra) or 'none'})")
+    stray = [name for name in probed if name.lower() not in nets]
+    if stray:
+        raise PexError(f"the layout labels {', '.join(stray)}, which no net of the schematic is called")
+    if problems and [name.lower() for name in extra] != sorted(name.lower() for name in probed):
+        raise PexError(f"kpex's netlist has the ports {', '.join(extra)} with no pin in the schematic, and the "
+                       f"layout labels the nets {', '.join(probed) or 'none'}")
+    return extra if problems else []
+
+
+LABEL_READER = r'''
+import json
+import sys
+
+import klayout.db as db
+
+layout = db.Layout()
+layout.read(gds)
+top = layout.cell(cell)
+if top is None:
+    print(f"{gds} has no cell {cell}")
+    sys.exit(1)
+names = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            names.add(shape.text_string)
+with open(out, "w") as handle:
+    json.dump(sorted(names), handle)
+'''
+
+
+def layout_labels(gds, cell, klayout=None):
+    """Text labels of the top cell, through KLayout."""
+    klayout = klayout or os.environ.get("KPEX_KLAYOUT_EXE") or "klayout"
+    with tempfile.TemporaryDirectory(prefix="labels-") as folder:
+        script, out = Path(folder) / "labels.py", Path(folder) / "labels.json"
+        script.write_text(LABEL_READER)
+        command = [klayout, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"cell={cell}", "-rd", f"out={out}",
+                   "-r", str(script)]
+        try:
+            done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise PexError(f"cannot run {klayout}: {error}") from None
+        if done.returncode != 0 or not out.is_file():
+            raise PexError(f"reading the labels of {gds} failed: {done.stdout.strip()[-400:]}")
+        return json.loads(out.read_text())
 
 
 def named_by_nets(schematic, found, ground):
@@ -265,6 +367,7 @@ def named_by_nets(schematic, found, ground):
     compares, such as the spiral spacing it measures. Where the layout labels every net, each device is
     then the one schematic device of its model on the same nets, and takes that name."""
     def net(node):
+        node = net_of(node)
         return ground.lower() if node.lower() in (SUBSTRATE, ground.lower()) else node.lower()
 
     def orders(instance):
@@ -392,7 +495,7 @@ def net_names(schematic, found, ground):
     for instance in found.instances:
         if instance.model.lower() in TIES:
             for node in instance.nodes[1:]:
-                nets.join(instance.nodes[0], node)
+                nets.join(net_of(instance.nodes[0]), net_of(node))
     names = {}
     for port in schematic.ports:
         names.setdefault(nets.find(spelling[port.lower()]), port)
@@ -419,7 +522,7 @@ def net_names(schematic, found, ground):
                 swapped[first], swapped[second] = swapped[second], swapped[first]
                 orders.append(swapped)
             for order in orders:
-                trial = fits([(nets.find(node), net) for node, net in zip(instance.nodes, order)])
+                trial = fits([(nets.find(net_of(node)), net) for node, net in zip(instance.nodes, order)])
                 if trial is not None:
                     names = trial
                     break
@@ -455,6 +558,40 @@ def eliminate_floating(capacitors, kept):
     return sorted((a, b, value) for a in links for b, value in links[a].items() if a < b and value > 0)
 
 
+def check_nodes(found, source):
+    """Every node name is a net or a piece of one, and the wiring resistance holds each net in one piece."""
+    def where(line):
+        return f"{source}, line {line}"
+
+    touched = []
+    for instance in found.instances:
+        touched += [(node, instance.line) for node in instance.nodes]
+    for element in found.resistors + found.capacitors:
+        touched += [(element.a, element.line), (element.b, element.line)]
+    for node, line in touched:
+        if "." in node and not PIECE.fullmatch(node):
+            raise PexError(f"{where(line)}: cannot read the node name {node}")
+
+    joined = Nets()
+    for element in found.resistors:
+        if element.value <= 0:
+            raise PexError(f"{where(element.line)}: {element.name} has no resistance")
+        joined.join(element.a, element.b)
+    wired = {node for element in found.resistors for node in (element.a, element.b)}
+    terminals = {node for instance in found.instances if instance.model.lower() not in TIES
+                 for node in instance.nodes}
+    groups = {}
+    pieces = {node for node, _ in touched if PIECE.fullmatch(node)}
+    for node in sorted(wired | terminals | pieces | set(found.ports)):
+        if node != SUBSTRATE:
+            groups.setdefault(net_of(node), {}).setdefault(joined.find(node), []).append(node)
+    for net, parts in groups.items():
+        if len(parts) > 1:
+            stray = sorted(parts.values(), key=len)[0]
+            raise PexError(f"{source}: net {net} is in {len(parts)} pieces that no wiring joins "
+                           f"(one holds {', '.join(stray[:3])})")
+
+
 def clean(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name.replace("\\", "")).strip("_") or "net"
 
@@ -477,22 +614,33 @@ def postprocess(schematic, found, ground="VSS", spiral_model=None, source="kpex 
         raise PexError(f"{source} lacks the device{'s' * (len(missing) > 1)} {' '.join(missing)} "
                        f"of the schematic")
 
+    check_nodes(found, source)
     nets, names = net_names(schematic, found, ground)
     taken = {name.lower() for name in names.values()}
     for instance in schematic.instances:
         taken.update(node.lower() for node in instance.nodes)
 
+    def unique(base):
+        candidate, count = base, 1
+        while candidate.lower() in taken:
+            count += 1
+            candidate = f"{base}_{count}"
+        taken.add(candidate.lower())
+        return candidate
+
+    # a net keeps its name at its label or port; its other pieces are NET__1, NET__2, ...
+    pieces, counts = {}, {}
+
     def name(node):
-        root = nets.find(node)
+        root = nets.find(net_of(node))
         if root not in names:
-            base = candidate = f"pex_{clean(root)}"
-            count = 1
-            while candidate.lower() in taken:
-                count += 1
-                candidate = f"{base}_{count}"
-            names[root] = candidate
-            taken.add(candidate.lower())
-        return names[root]
+            names[root] = unique(f"pex_{clean(root)}")
+        if not PIECE.fullmatch(node):
+            return names[root]
+        if node not in pieces:
+            counts[root] = counts.get(root, 0) + 1
+            pieces[node] = unique(f"{names[root]}__{counts[root]}")
+        return pieces[node]
 
     wanted = {instance.name.lower(): instance for instance in schematic.instances}
     drawn, warnings = {}, []
@@ -549,18 +697,29 @@ def postprocess(schematic, found, ground="VSS", spiral_model=None, source="kpex 
                          f"Rsub_{stem}_{side} {inner} {substrate} {spice_text(model.rsub)}",
                          f"Csub_{stem}_{side} {inner} {substrate} {spice_text(model.csub)}"]
 
-    if found.resistors:
-        raise PexError(f"{source} holds wire resistors ({found.resistors[0].name}); the flow expects capacitance only")
+    resistors = []
+    for element in found.resistors:
+        a, b = name(element.a), name(element.b)
+        if a == b:
+            continue
+        layers = {layer_of(element.a), layer_of(element.b)}
+        tc1 = METAL_TC1.get(layers.pop()) if len(layers) == 1 else None
+        resistors.append((a, b, element.value, tc1))
+        kept.update((a, b))
+    wires = [f"Rpex{number} {a} {b} {spice_text(value)}" + (f" tc1={tc1:g}" if tc1 else "")
+             for number, (a, b, value, tc1) in enumerate(resistors, 1)]
+
     capacitors = [(name(element.a), name(element.b), element.value) for element in found.capacitors]
     capacitors = eliminate_floating([(*sorted(pair[:2]), pair[2]) for pair in capacitors], kept)
     wiring = [f"Cpex{number} {a} {b} {spice_text(value)}" for number, (a, b, value) in enumerate(capacitors, 1)]
 
     text = "\n".join([
-        header or "* Generated by kiemat.pex from a kpex 2.5D extraction; do not edit.",
+        header or "* Generated by kiemat.pex from a kpex 2.5D RC extraction; do not edit.",
         f".subckt {schematic.name} {' '.join(schematic.ports)}",
         "* devices", *lines,
         "* spiral oxide and substrate branches", *branches,
-        "* wiring", *wiring,
+        "* wiring resistance", *wires,
+        "* wiring capacitance", *wiring,
         f".ends {schematic.name}", ""])
     return text, warnings, sum(value for *_, value in capacitors)
 
@@ -577,7 +736,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
-    kpex_warnings = []
+    kpex_warnings, notes = [], []
     try:
         path = Path(args.schematic)
         if not path.is_file():
@@ -585,24 +744,33 @@ def main(argv=None):
         schematic = read_netlist(path.read_text(), path, args.cell)
         sized = sized_spirals(args.sized) if args.sized else None
         run_dir = Path(args.run_dir or Path("build") / "pex" / schematic.name)
-        found, netlist, kpex_warnings = extract(args.kpex, args.gds, schematic, run_dir, args.ground)
-        header = (f"* Generated by kiemat.pex from the kpex 2.5D extraction of {args.gds} "
+        found, netlist, kpex_warnings, problems, notes = extract(args.kpex, args.gds, schematic, run_dir,
+                                                                 args.ground)
+        labelled = layout_labels(args.gds, schematic.name) if problems else []
+        probed = unpinned_ports(problems, found, schematic, labelled)
+        header = (f"* Generated by kiemat.pex from the kpex 2.5D RC extraction of {args.gds} "
                   f"({netlist.name}); do not edit.")
         text, warnings, farads = postprocess(schematic, found, args.ground, source=str(netlist),
                                              sized=sized, header=header)
     except PexError as error:
         print(f"kiemat.pex: {error}", file=sys.stderr)
         for line in kpex_warnings:
-            if "device names" in line:
-                print(f"kiemat.pex: kpex said: {line}", file=sys.stderr)
+            print(f"kiemat.pex: kpex warned: {line}", file=sys.stderr)
         return 1
 
+    for line in kpex_warnings:
+        print(f"kiemat.pex: kpex warned: {line}", file=sys.stderr)
+    for line in notes:
+        print(f"kiemat.pex: note: {line}", file=sys.stderr)
+    if probed:
+        print(f"kiemat.pex: kpex's check found {len(probed)} ports with no pin in the schematic, which are "
+              f"the nets the layout labels for the benches: {', '.join(probed)}", file=sys.stderr)
     for line in warnings:
         print(f"kiemat.pex: warning: {line}", file=sys.stderr)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"kiemat.pex: wrote {args.output} ({len(found.instances)} devices from kpex, "
-          f"{farads * 1e15:.4g} fF of wiring)")
+          f"{len(found.resistors)} wiring resistors, {farads * 1e15:.4g} fF of wiring)")
     return 0
 
 

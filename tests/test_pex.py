@@ -65,6 +65,11 @@ def value(words):
     return pex.spice_number(words[3])
 
 
+def nets(words):
+    """A written line with each piece NET__N read as its net."""
+    return [pex.written_net(word) for word in words]
+
+
 # post-processing
 
 def test_probe_extraction_keeps_the_schematic_forms():
@@ -245,6 +250,29 @@ def test_second_pass_adds_the_ties(tmp_path, capsys):
     assert "XL1 e1 VSS VSS inductor2" in (tmp_path / "probe.spice").read_text()
 
 
+def test_checked_netlist_with_labelled_ports_is_taken(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(pex, "layout_labels", lambda gds, cell: ["RFIN", "RFOUT", "VCC", "VSS", "b1"])
+    assert run_main(tmp_path, fake_kpex(tmp_path), "checked") == 0
+    err = capsys.readouterr().err
+    assert "kpex warned: tool version warning" in err
+    assert "1 ports with no pin in the schematic, which are the nets the layout labels for the benches: b1" in err
+    assert (tmp_path / "probe.spice").is_file()
+
+
+def test_checked_netlist_without_the_label_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(pex, "layout_labels", lambda gds, cell: ["RFIN", "RFOUT", "VCC", "VSS"])
+    assert run_main(tmp_path, fake_kpex(tmp_path), "checked") == 1
+    assert "the layout labels the nets none" in capsys.readouterr().err
+    assert not (tmp_path / "probe.spice").exists()
+
+
+def test_other_check_problem_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(pex, "layout_labels", lambda gds, cell: ["b1"])
+    assert run_main(tmp_path, fake_kpex(tmp_path), "refused") == 1
+    assert "check says: a device terminal is off the resistor network" in capsys.readouterr().err
+    assert not (tmp_path / "probe.spice").exists()
+
+
 def test_missing_kpex_fails(tmp_path, capsys):
     assert run_main(tmp_path, tmp_path / "nokpex") == 1
     assert "kpex not found at" in capsys.readouterr().err
@@ -319,12 +347,16 @@ def test_kpex_on_the_probe_cell(tmp_path):
                        "-o", str(tmp_path / "extracted.spice")])
     assert status == 0
     found = elements((tmp_path / "extracted.spice").read_text())
-    assert found["XQ1"] == "XQ1 RFOUT b1 e1 VSS npn13G2 Nx=1".split()
-    assert found["XL1"] == "XL1 e1 VSS VSS inductor2 w=8u s=2.1u d=75.332u nr_r=2 shunt=0".split()
-    assert found["XC1"][:3] == ["XC1", "RFIN", "b1"] and found["XR1"][3] == "VSS"
+    assert nets(found["XQ1"]) == "XQ1 RFOUT b1 e1 VSS npn13G2 Nx=1".split()
+    assert nets(found["XL1"]) == "XL1 e1 VSS VSS inductor2 w=8u s=2.1u d=75.332u nr_r=2 shunt=0".split()
+    assert nets(found["XC1"])[:3] == ["XC1", "RFIN", "b1"] and found["XR1"][3] == "VSS"
     assert not any("sub!" in " ".join(words) for words in found.values())
     wiring = sum(value(words) for name, words in found.items() if name.startswith("Cpex"))
     assert 10e-15 < wiring < 40e-15
+    assert sum(name.startswith("Rpex") for name in found) > 100
+    assert {"RFIN", "RFOUT", "VCC", "VSS"} <= set(pex.layout_labels(tmp_path / "probe.gds", "probe"))
+    with pytest.raises(pex.PexError, match="has no cell nocell"):
+        pex.layout_labels(tmp_path / "probe.gds", "nocell")
 
 
 # devices named by their labelled nets, where kpex kept its own names
@@ -352,3 +384,104 @@ def test_two_devices_on_the_same_nets_stay_unnamed_and_fail():
     assert {"XR1", "XR2"}.isdisjoint(instance.name for instance in named.instances)
     with pytest.raises(pex.PexError, match="lacks the devices XR1 XR2"):
         run(named, twin)
+
+
+# RC extraction: nets in pieces joined by wiring resistance
+
+def rc_output(replace=()):
+    return kpex_output(FIXTURES / "pex_probe_kpex_rc.spice", replace)
+
+
+def resistors(text):
+    return {name: words for name, words in elements(text).items() if name.startswith("Rpex")}
+
+
+def test_rc_pieces_keep_their_net():
+    text, warnings, _ = run(rc_output())
+    found = elements(text)
+    assert nets(found["XQ1"]) == "XQ1 RFOUT b1 e1 VSS npn13G2 Nx=1".split()
+    assert nets(found["XL1"]) == "XL1 e1 VSS VSS inductor2 w=8u s=2.1u d=75.332u nr_r=2 shunt=0".split()
+    assert nets(found["XR1"])[:4] == ["XR1", "VCC", "b1", "VSS"]
+    assert found["XQ1"][1] == "RFOUT__1" and found["XC1"][2] == "b1"
+    body = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not any("." in word or "!" in word for line in body[1:-1] for word in line.split()[:3])
+    assert len(resistors(text)) == 159
+    assert warnings == []
+
+
+def test_rc_resistors_follow_their_metal():
+    written = resistors(run(rc_output())[0])
+    # Rext_2, Metal1 to Metal1; Rext_3, Metal1 to the rppd head (a contact); Rext_30, Metal5;
+    # Rext_69, Metal5 to TopMetal1 (TopVia1); Rext_76, TopMetal1; Rext_1, from the plain net node
+    assert written["Rpex2"][3:] == ["231m", "tc1=0.0034"]
+    assert written["Rpex3"][3:] == ["6.66667"]
+    assert written["Rpex30"][3:] == ["14.432m", "tc1=0.0035"]
+    assert written["Rpex69"][3:] == ["2.2"]
+    assert written["Rpex76"][3:] == ["3.78m", "tc1=0.0037"]
+    assert written["Rpex1"][3:] == ["307.772m"]
+
+
+def test_rc_netlist_reads_back():
+    text, _, _ = run(rc_output())
+    again = pex.read_netlist(text, "written")
+    assert len(again.resistors) == 159 + 2
+    assert {element.tc1 for element in again.resistors} == {0.0, 3.4e-3, 3.5e-3, 3.7e-3}
+
+
+def test_rc_piece_cut_off_fails():
+    # Rext_102 is RFOUT's only wire from its label to the HBT's collector
+    with pytest.raises(pex.PexError, match="net RFOUT is in 2 pieces that no wiring joins"):
+        run(rc_output([("Rext_102 RFOUT RFOUT.P0.Metal1 2.35963443311\n", "")]))
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("Rext_2 \\$6.$1.Metal1", "Rext_2 \\$6.$1.Metal1.x", "cannot read the node name"),
+    ("Rext_2 \\$6.$1.Metal1 \\$6.$2.Metal1 0.231", "Rext_2 \\$6.$1.Metal1 \\$6.$2.Metal1 0", "Rext_2 has no resistance"),
+])
+def test_rc_garbled_fails(old, new, why):
+    with pytest.raises(pex.PexError, match=why):
+        run(rc_output([(old, new)]))
+
+
+@pytest.mark.parametrize("line", ["Rext_2 a b 0.231 tc2=1e-6", "Rext_2 a b 0.231 tc1=x", "Cext_2 a b 1f tc1=1e-3",
+                                  "Rext_2 a b 0.231 tc1=1e-3 tc1=1e-3"])
+def test_element_with_other_parameters_fails(line):
+    with pytest.raises(pex.PexError, match="line 10"):
+        kpex_output(CASES / "pex_kpex_ok.spice", [("Cext_3 LA RFOUT 0.5f", line)])
+
+
+# kpex's netlist check against the labelled nets
+
+PROBE_PORTS = "RFIN RFOUT VCC VSS b1 e1 sub!"
+
+
+def probed(ports=PROBE_PORTS):
+    return pex.Circuit("probe", ports.split())
+
+
+@pytest.mark.parametrize("problem", ["the netlist has ports without pin in the schematic: b1, e1",
+                                     "the netlist has ports without pin in the schematic: b1 and 1 more"])
+def test_labelled_ports_are_answered(problem):
+    assert pex.unpinned_ports([problem], probed(), schematic(), ["RFIN", "b1", "e1"]) == ["b1", "e1"]
+
+
+def test_no_problem_needs_no_labels():
+    assert pex.unpinned_ports([], probed("RFIN RFOUT VCC VSS sub!"), schematic(), []) == []
+
+
+@pytest.mark.parametrize("problem, ports, labels, why", [
+    # the count in the complaint is one more or one less than the ports
+    ("the netlist has ports without pin in the schematic: b1 and 2 more", PROBE_PORTS, ["b1", "e1"], "names 3 ports"),
+    ("the netlist has ports without pin in the schematic: b1", PROBE_PORTS, ["b1", "e1"], "names 1 ports"),
+    # a port that no label explains, and a label that the port list lacks
+    ("the netlist has ports without pin in the schematic: b1, e1", PROBE_PORTS, ["b1"], "labels the nets b1"),
+    ("the netlist has ports without pin in the schematic: b1", "RFIN RFOUT VCC VSS b1 sub!", ["b1", "e1"],
+     "labels the nets b1, e1"),
+    # a label that is no net of the schematic
+    ("the netlist has ports without pin in the schematic: b1, bx", "RFIN RFOUT VCC VSS b1 bx sub!", ["b1", "bx"],
+     "labels bx, which no net"),
+    ("the netlist has 2 floating ports", PROBE_PORTS, ["b1", "e1"], "check says: the netlist has 2 floating"),
+])
+def test_unexplained_ports_fail(problem, ports, labels, why):
+    with pytest.raises(pex.PexError, match=why):
+        pex.unpinned_ports([problem], probed(ports), schematic(), labels)

@@ -1,4 +1,4 @@
-# Stand-in for kpex in the tests: FAKE_KPEX_MODE is fail, gone, empty or two_pass
+# Stand-in for kpex in the tests: FAKE_KPEX_MODE is fail, gone, empty, two_pass, checked or refused
 import json
 import os
 import sys
@@ -30,6 +30,19 @@ elif mode == "two_pass":
     named = "ptap1" in Path(option("--schematic")).read_text()
     source = fixtures / ("pex_probe_kpex_named.spice" if named else "pex_probe_kpex_unnamed.spice")
     netlist.write_text(source.read_text())
+elif mode in ("checked", "refused"):
+    netlist.write_text((fixtures / "pex_probe_kpex_named.spice").read_text().replace(
+        ".SUBCKT probe RFIN RFOUT VCC VSS sub!", ".SUBCKT probe RFIN RFOUT VCC VSS b1 sub!"))
 warnings = [] if mode != "two_pass" or named else [
     "Schematic device names retained from layout: topology or known device parameters do not match"]
+
+# kpex fails its netlist check after writing the netlist
+if mode in ("checked", "refused") and option("--mode") == "RC":
+    problem = ("the netlist has ports without pin in the schematic: b1" if mode == "checked"
+               else "a device terminal is off the resistor network of its net: XR1")
+    result.write_text(json.dumps({"exit_code": 1, "files": files, "warnings": ["tool version warning"],
+                                  "check_problems": [problem],
+                                  "errors": ["The extracted netlist is inconsistent with the LVS netlist "
+                                             f"(--check n to accept it):\n  - {problem}"]}))
+    sys.exit(1)
 result.write_text(json.dumps({"exit_code": 0, "files": files, "warnings": warnings, "errors": []}))
