@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: lna setup netlist netlist-fallback gds extract coupled signoff test pytest clean
+.PHONY: lna setup netlist netlist-fallback gds extract returns coupled signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -57,10 +57,14 @@ build/gds/lna.gds: design/lna.sized.toml $(wildcard layout/*.py)
 # own extraction
 extract: build/extracted/lna.spice
 
-build/extracted/lna.spice: build/gds/lna.gds cells/lna.spice kiemat/pex.py
+build/extracted/lna.spice: build/gds/lna.gds cells/lna.spice kiemat/pex.py kiemat/spiral.py
 	mkdir -p build/extracted build/tmp/extract
 	TMPDIR=$(CURDIR)/build/tmp/extract KLAYOUT_PATH=$(KIT_KLAYOUT) KPEX_KLAYOUT_EXE=$(KLAYOUT) $(PYTHON) -m kiemat.pex --kpex $(KPEX) --gds build/gds/lna.gds \
 	    --schematic cells/lna.spice --sized design/lna.sized.toml --run-dir build/pex/lna -o $@
+
+# resistance of each RF ground return in the extracted wiring
+returns: build/extracted/lna.spice
+	$(PYTHON) -m kiemat.returns build/extracted/lna.spice
 
 # sp bench with the mutual coupling of the placed spirals, which signoff's netlist can't carry
 coupled: build/extracted/lna.spice build/gds/lna.gds
@@ -74,7 +78,7 @@ signoff:
 pytest:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m pytest -q tests
 
-test: setup netlist gds extract pytest coupled signoff
+test: setup netlist gds extract returns pytest coupled signoff
 
 clean:
 	rm -rf build
