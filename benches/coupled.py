@@ -45,6 +45,28 @@ def misses(found, bounds):
     return text
 
 
+def listed(path):
+    """Figures whose miss stands on the open list as kiemat:coupled:FIGURE."""
+    rows = set()
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or line.startswith("#") or not words[0].startswith("kiemat:coupled"):
+            continue
+        parts = words[0].split(":")
+        if len(parts) != 3 or parts[2] not in FIGURES or len(words) < 2:
+            raise BenchError(f"{path}, line {number}: cannot read the row '{line[:60]}'")
+        rows.add(parts[2])
+    return rows
+
+
+def judge(missed, rows):
+    """Failures: a miss that the open list lacks, and a listed figure that no longer misses."""
+    names = {line.split()[0] for line in missed}
+    return ([line for line in missed if line.split()[0] not in rows]
+            + [f"{name} is listed as open but meets its row; remove kiemat:coupled:{name}"
+               for name in sorted(rows - names)])
+
+
 def block_instance(text, block="lna"):
     """Name of the instance of the block in a bench."""
     names = []
@@ -96,6 +118,8 @@ def main(argv=None):
     parser.add_argument("--include", action="append", help="model files (default: models/inductor2.lib)")
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "coupled"), help="run folders go below it")
+    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
+                        help="open list; a miss passes only where it holds kiemat:coupled:FIGURE")
     args = parser.parse_args(argv)
 
     try:
@@ -116,6 +140,7 @@ def run(args):
         raise BenchError(f"no corner {unknown[0]} in the limits file")
 
     bounds = limits()
+    rows = listed(args.pending)
     pairs = coupling_from_gds(args.gds, args.cell, args.netlist)
     if not pairs:
         raise BenchError(f"{args.gds} holds fewer than two spirals")
@@ -149,8 +174,11 @@ def run(args):
 
     found = worst(results)
     print(f"coupled: s11_max_db = {found['s11_max_db']:.4f} s21_min_db = {found['s21_min_db']:.4f}")
-    if missed := misses(found, bounds):
-        print(f"coupled: with the coupling {'; '.join(missed)}", file=sys.stderr)
+    missed = misses(found, bounds)
+    for line in missed:
+        print(f"coupled: with the coupling {line}" + (" (open, listed)" if line.split()[0] in rows else ""))
+    if failed := judge(missed, rows):
+        print(f"coupled: {'; '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -407,13 +407,16 @@ def test_worst_fails_on_a_missing_figure_or_no_corner():
 
 def test_coupled_bench_runs_one_corner(block, tmp_path, capsys):
     gds, netlist = block
+    empty = tmp_path / "pending"
+    empty.write_text("")
     code = coupled.main(["--netlist", str(netlist), "--gds", str(gds), "--corner", "fast_0",
-                         "--folder", str(tmp_path / "runs")])
+                         "--folder", str(tmp_path / "runs"), "--pending", str(empty)])
     printed = capsys.readouterr().out.strip().split("\n")
     row = next(line for line in printed if line.startswith("fast_0:"))
     before, after = (float(value) for value in re.search(r"s11_max_db (\S+) -> (\S+),", row).groups())
     assert before != after
-    last = re.fullmatch(r"coupled: s11_max_db = (\S+) s21_min_db = (\S+)", printed[-1])
+    last = re.fullmatch(r"coupled: s11_max_db = (\S+) s21_min_db = (\S+)",
+                        next(line for line in printed if line.startswith("coupled: s11_max_db")))
     assert last and float(last[1]) == pytest.approx(after, abs=1e-3)
     found = {"s11_max_db": float(last[1]), "s21_min_db": float(last[2])}
     assert code == (1 if coupled.misses(found, coupled.limits()) else 0), printed
@@ -460,3 +463,28 @@ def test_limits_file_without_the_rows_fails(tmp_path):
 def test_misses_just_inside_and_just_past(s11, s21, missed):
     text = coupled.misses({"s11_max_db": s11, "s21_min_db": s21}, coupled.limits())
     assert sorted(line.split()[0] for line in text) == missed
+
+
+@pytest.mark.parametrize("missed, rows, failed", [
+    ([], set(), []),
+    (["s21_min_db = 11.9000 is under 12.0"], set(), ["s21_min_db = 11.9000 is under 12.0"]),
+    (["s21_min_db = 11.9000 is under 12.0"], {"s21_min_db"}, []),
+    ([], {"s21_min_db"}, ["s21_min_db is listed as open but meets its row; remove kiemat:coupled:s21_min_db"]),
+    (["s11_max_db = -9.9000 is over -10.0"], {"s21_min_db"},
+     ["s11_max_db = -9.9000 is over -10.0",
+      "s21_min_db is listed as open but meets its row; remove kiemat:coupled:s21_min_db"]),
+])
+def test_misses_against_the_open_list(missed, rows, failed):
+    assert coupled.judge(missed, rows) == failed
+
+
+def test_open_list_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nlna:spec:nf_db  3.4 dB\nkiemat:coupled:s21_min_db   8.7 dB at fast_85\n")
+    assert coupled.listed(path) == {"s21_min_db"}
+    for row in ("kiemat:coupled:gain_db  x", "kiemat:coupled:s21_min_db", "kiemat:coupled  x"):
+        path.write_text(row + "\n")
+        with pytest.raises(coupled.BenchError, match="cannot read the row"):
+            coupled.listed(path)
+    with pytest.raises(OSError):
+        coupled.listed(tmp_path / "none")
