@@ -106,7 +106,8 @@ entered here.
      - ``kiemat/coupling.py`` computes M between the placed spirals from the GDS, and ``benches/coupled.py``
        runs the sp bench with top-level K lines at every corner. signoff's extracted netlist can't carry the
        coupling (ngspice resolves K only at the top level, and signoff renumbers the devices), so the coupled
-       run is the project's own check (it fails CI when a coupled S11 or S21 misses its row) and the item
+       run is the project's own check (it fails CI when a coupled S11 or S21 misses its row and the miss is
+       not listed as ``kiemat:coupled:FIGURE``) and the item
        stands in ``signoff/pending`` with a 'tool:' reason. The match was retuned with and without the
        coupling in the loop, and the coupled worst is now S11 -11.17 dB and S21 12.46 dB. The IND markers keep
        one spacing rule, 20 um, which fits the area row.
@@ -119,6 +120,7 @@ entered here.
      - A damped C_dec from VCC to VSS, a base stopper at Q2 and a damping resistor across Lc. The RF benches
        carry the stated leads (1 nH supply, 0.2 nH ground), the sp bench prints K and abs(Delta) to 60 GHz, and
        two rows of our own hold K at 1 or more and abs(Delta) at 1 or less on the extracted block at every corner.
+       On the RC extraction K is 0.833 at fast_0, and the k_min row stands in ``signoff/pending``.
      - rows k_min and delta_max in ``signoff/lna.toml``; sp bench
    * - S3
      - The spiral loss had no temperature term and no width-dependent current crowding, so wide traces looked
@@ -126,5 +128,39 @@ entered here.
      - medium
      - Both copies of the spiral model carry the metal's temperature coefficient (22% more R at 85 C) and the
        larger of the skin and crowding factors, so the first cut uses 6 and 8 um traces. The check of L and Q
-       against a field solver was not done, because no field solver is on this machine.
+       against a field solver is not done yet (pypeec installs from the registry).
      - ``tests/test_spiral.py``; ``kiemat:field_solver`` in ``signoff/pending``
+
+Review of the first landed block
+--------------------------------
+
+The findings that the work so far answers. B3 to B7 belong to the parts that come next (stability over the
+package range, the repairs to our own checks, the field solver and the area search) and stand in
+``signoff/pending`` through those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - The spiral's series R was an expression of temper, which ngspice 45 turns into a noiseless behavioural
+       source, so the spirals added no noise to the NF row.
+     - high
+     - Both copies of the model write the series R as plain resistors with tc1 (TopMetal2 turns and TopMetal1
+       underpass). With the loss noisy the schematic reads NF 3.19 to 3.35 dB at the 85 C corners, over the
+       3.0 dB row, which stands in ``signoff/pending``. The block was not resized.
+     - noise test at 4kT Re(Z) in ``tests/test_spiral.py``; temper scan in ``tests/test_temper.py``
+   * - B2
+     - The extraction held wiring C only, while the ground returns and bias runs are 2 to 4 um wide and
+       hundreds of um long.
+     - high
+     - kpex runs in mode RC, and kiemat.pex keeps the resistor network with each metal's tc1. signoff's pex
+       check passes on it. The returns measure 2.48 ohm (Le), 26.2 ohm (C1), 26.0 ohm (C_dec) and 10.4 ohm (C2)
+       to the VSS pin, and Lp's foot reaches C1 through 22.8 ohm, checked by hand from the drawn path (22.2 ohm).
+       NF, S21, S11 and K then fail and stand in ``signoff/pending``. Inductance is not extracted.
+     - ``tests/test_pex.py``, ``tests/test_returns.py``; ``make returns``

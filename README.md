@@ -17,8 +17,9 @@ copies and never change. The design is described in `doc/lna.md`.
 
 ## Use
 
-    make lna     # schematic, layout and own extraction of the block
-    make test    # everything from source, the tests, then signoff run signoff/lna.toml
+    make lna      # schematic, layout and own extraction of the block
+    make returns  # resistance of each RF ground return in the extracted wiring
+    make test     # everything from source, the tests, then signoff run signoff/lna.toml
 
 `make setup` (called by both) makes three venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
 (Python 3.11 with numpy, scipy, optuna, jinja2 and pytest, pinned in `requirements.txt`), Hdl21's (hdl21 and
@@ -34,8 +35,10 @@ ihp-hdl21 7.0.0, `gen/requirements.txt`) and kpex's (Python 3.12 with klayout-pe
 | Magic and netgen | called by `signoff` for LVS and its own extraction |
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2` |
 
-`make coupled` runs the sp bench on the extracted block with the mutual coupling of the placed spirals, which
-signoff's netlist can't carry, and fails when S11 or S21 then misses its row.
+The own extraction is kpex in RC mode (wiring resistance and capacitance) followed by `kiemat/pex.py`, which
+prints kpex's warnings on every run. `make coupled` runs the sp bench on the extracted block with the mutual
+coupling of the placed spirals, which signoff's netlist can't carry, and fails when S11 or S21 then misses its
+row, unless `signoff/pending` lists that miss as `kiemat:coupled:FIGURE`.
 
 `signoff run signoff/lna.toml` judges the block. Only a last line of `SIGNOFF PASS` means the block is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of
@@ -50,7 +53,7 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 | `cells/` | `lna.spice`, the generated schematic |
 | `layout/` | KLayout Python that draws the block |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: extraction post-processing, spiral model, spiral coupling, ngspice runner |
+| `kiemat/` | Python: extraction post-processing, spiral model, spiral coupling, ngspice runner, return-path resistance, temper scan |
 | `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled sp run, and Q1's operating point for the hand calculation |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |

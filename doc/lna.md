@@ -9,7 +9,10 @@ AC ground (C1). Lc loads Q2's collector and resonates the output node in the ban
 the inductor2 spiral, for which the project writes its own model.
 
 This first cut was sized by hand and by short ngspice runs of the schematic at the six corners of the
-specification. The sizing engine of the plan is not built yet.
+specification. The sizing engine of the plan is not built yet. Since the spiral loss makes noise and the extraction
+carries wiring resistance, the extracted block misses the NF, S21 and S11 rows and our own K row (see "Sign-off
+figures"). Those rows stand in `signoff/pending` with their worst figures until the block is sized again with the
+area search.
 
 ## Ports
 
@@ -117,7 +120,7 @@ taller, because the IND marker and the fill blocks reach 30 um past the turns.
 | R, TopVia2 | 1.1 ohm per via, 2 nr_r landings of n x n vias as the PCell places them | SG13G2 Process Specification, 2.14 (RTV2) |
 | skin factor | t / (delta (1 - exp(-t/delta))), 2.02 on TopMetal2 at 2.44 GHz (delta = 1.85 um) | Yue and Wong, "Physical modeling of spiral inductors on silicon" |
 | crowding factor | 1 + 0.1 (f/f_crit)^2, f_crit = (3.1 / (2 pi mu0)) (w + s) / w^2 R_sheet; 2.3 at w = 8 um and 4.3 at w = 12 um | Kuhn and Ibrahim, "Analysis of current crowding effects in multiturn spiral inductors" |
-| temperature | 3800 ppm/K on TopMetal2, 3700 ppm/K on TopMetal1 and the vias, from 27 C | SG13G2 Process Specification, 2.13 (TC1RSTM2, TC1RSTM1) |
+| temperature | tc1 of 3800 ppm/K on TopMetal2, 3700 ppm/K on TopMetal1 and the vias, from 27 C; the specification gives no TC2 for the metals and no coefficient for the vias | SG13G2 Process Specification, 2.13 (TC1RSTM2, TC1RSTM1) |
 | Cp | 3(nr_r - 1) w^2 times 13 aF/um2 | SG13G2 Process Specification, 2.17 (CATOPMET2) |
 | Cox | eps0 4.1 w (l_TM2 / 11.23 um + l_TM1 / 6.43 um), half at each terminal | SG13G2 Process Specification, 1.1 and 2.16; form of Yue and Wong |
 | Csub, Rsub per terminal | (A/2) eps0 11.9 / t_sub and 2 rho_sub t_sub / A, rho_sub = 50 ohm cm, t_sub = pi a / 4 | form of Yue and Wong; SG13G2 Process Specification, 2.13 (RSBLK). The depth t_sub is our own estimate |
@@ -127,9 +130,17 @@ current at 2.44 GHz, seen from two sides (the thickness and the width). We take 
 their product counts the same loss twice. On TopMetal2 the crowding factor wins for w of 8 um and more, so a wider
 trace no longer buys Q: at 85 C, Q is 6.4 for Lp at w = 8 um, and a w = 12 um spiral of the same inductance has
 about 2.5. Without the crowding term the wide spiral would look like the better one (Q 8.2), which was the error
-found in the second review. The resistance follows the metal's coefficient, so R rises 22% from 27 to 85 C. These
-choices are not yet checked against a field solver or measured spirals (none is on this machine), so the term
-`crowding` is a parameter of both copies of the model.
+found in the second review. The resistance follows the metal's coefficient, so R rises 22% from 27 to 85 C.
+
+The series resistance is written as two plain resistors with tc1, the TopMetal2 turns (R1) and the TopMetal1
+underpass with its TopVia2 landings (R2). An earlier copy wrote one resistor whose value was an expression of
+temper. ngspice 45 turns such a resistor into a behavioural source, which makes no thermal noise, so the spirals
+added no noise to the NF row. `tests/test_spiral.py` now holds the noise of a three-turn spiral against
+4kT Re(Z) from a hand calculation of its resistance at 27 and 85 C (within 2%; the run agrees to 2 ppm), and
+`tests/test_temper.py` fails on any resistor in `models/`, `cells/` or `benches/` whose value reads temper,
+directly or through `.param` and `.func` (`python -m kiemat.temper FILE`). The skin and crowding
+choices are not yet checked against a field solver or measured spirals, so the term `crowding` is a parameter of
+both copies of the model.
 
 The kit's LVS deck does not report the PCell's d. It takes the width of the turns' bounding box and subtracts
 2 nr_r w and 2(nr_r - 1) times the smallest turn-to-turn space it measures, which is a few nm under s on the lower
@@ -180,9 +191,59 @@ spiral on w, s, d and nr_r within 1%. The deck joins a spiral lead to its net on
 outside the marker, so no route enters a marker.
 
 Two weaknesses of this placement are left: C2 ends up at the right edge, about 180 um from Q2's base, and the
-bias and ground runs between the left edge and the channel are 2 to 4 um wide and 250 to 400 um long. The
-extraction is capacitance only, so the inductance and resistance of those runs are not in the signed-off
-figures.
+bias and ground runs between the left edge and the channel are 2 to 4 um wide and 250 to 400 um long.
+
+## Extraction
+
+`make extract` runs kpex 0.11.1 (2.5D engine) twice on the GDS. A quick capacitance-only pass finds the ptap1 ties,
+which the copy of the schematic for kpex must hold, and the second pass runs in mode RC. kiemat.pex then names
+every device and net after the schematic, ties the substrate to VSS, writes each spiral's oxide and substrate
+branch as elements, and keeps kpex's resistor network. A net keeps its name at its label, and its other pieces
+become NET__1, NET__2 and so on, which benches reach as `v(xdut.NET__3)`. Each wiring resistor on one metal gets
+that metal's tc1 from the SG13G2 Process Specification, 2.13 (Metal1 3400 ppm/K, Metal2 to Metal5 3500 ppm/K,
+TopMetal1 3700 ppm/K, TopMetal2 3800 ppm/K). A via or contact keeps its 27 C value, since the specification
+gives no coefficient for them. The extraction holds 5163 wiring resistors and 574 fF of wiring capacitance, and
+signoff's pex check passes on it (867.9 fF with the spiral branches).
+
+kpex's own netlist check fails the run because the nets that the layout labels for the benches (base1, e1, mid,
+out, vcas, vb1, ref, m1d, m2d, dec, b2) are ports of its netlist and no pins of the schematic. kiemat.pex reads
+the top cell's labels from the GDS and takes the netlist only if the check names exactly those nets and nothing
+else. Every other check problem fails the build, and kpex's warnings are printed on every run. The substrate is
+taken as an ideal ground at the VSS pin, so the resistance of the substrate between the ties is not modelled, and
+the wiring carries no inductance.
+
+The resistance of each RF return is measured on the extracted wiring by `make returns` (`kiemat/returns.py`,
+1 A into the device terminal with the end node held, solved on the resistor network). `tests/test_returns.py`
+holds the solver against series, parallel and bridge networks and against ngspice. The run of the committed layout
+gives:
+
+| path | from | to | R |
+|---|---|---|---|
+| Le's return | Le's foot | VSS pin | 2.48 ohm |
+| C1's return | C1's bottom plate | VSS pin | 26.2 ohm |
+| C_dec's return | C_dec's bottom plate | VSS pin | 26.0 ohm |
+| C2's return | C2's bottom plate | VSS pin | 10.4 ohm |
+| Lp's AC ground | Lp's foot (vb1) | C1's top plate | 22.8 ohm |
+
+Two of these were checked by hand from the drawn path in the GDS, with the typical sheet and via resistances of
+the SG13G2 Process Specification (2.13 and 2.14). Lp's foot leaves on TopMetal1 through one TopVia1 cut, runs
+300 um of 2 um Metal4 around Lp's marker, dips 13 um to Metal3 under another net, climbs a stack with one
+TopVia1 and one TopVia2 cut, and ends in 121 um of 2 um TopMetal2 on C1's pad:
+
+| part | layer or cut | squares or cuts | R |
+|---|---|---|---|
+| foot stack | TopVia1, Via4 | 1, 16 | 2.20 + 0.56 ohm |
+| main run | Metal4, 307 x 2 um | 153.5 sq at 88 mohm | 13.51 ohm |
+| crossing | Via3, Metal3 13 x 2 um, Via3 | 16, 6.5 sq, 16 | 1.69 ohm |
+| stack | Via4, TopVia1, TopVia2 | 16, 1, 1 | 0.56 + 2.20 + 1.10 ohm |
+| to C1 | TopMetal2, 121 x 2 um | 60.7 sq at 11 mohm | 0.67 ohm |
+| C1's pad and plate | TopVia2 10 x 10, TopMetal1 plate | | 0.04 ohm |
+| sum | | | 22.5 ohm (22.2 ohm with the bends solved on a grid) |
+
+This is 3% under the extraction's 22.8 ohm. Le's return is 108 um of 4 um Metal3 into the 8 um pad, 2.2 to
+2.3 ohm by hand against 2.48 ohm extracted; kpex lumps the run into one 26.5-square resistor. The other three
+returns were not checked by hand. The route to C1 is not a detour (445 um against 461 um Manhattan), but 2 um
+lines and single top-via cuts make it about twice C1's reactance at 2.44 GHz, so Lp's cold end is poorly grounded.
 
 ## Stability and supply
 
@@ -194,21 +255,24 @@ or more and abs(Delta) at 1 or less at every corner on the extracted netlist.
 
 Three parts of the circuit are there for this:
 - C_dec (7.8 pF) with R_dec in series decouples VCC on chip, so Lc's RF current does not return through the
-  supply lead. Without it the 1 nH lead adds to Lc and detunes the tank. R_dec (about 17 ohm) damps the resonance
-  of the lead with C_dec near 1.8 GHz.
+  supply lead. Without it the 1 nH lead adds to Lc and detunes the tank. R_dec damps the resonance of the lead
+  with C_dec near 1.8 GHz. It is 25.0 ohm at typ and 27 C (23.0 to 26.7 ohm over the res corners and 0 to 85 C,
+  from an .op of the kit's rppd model), of which the 0.5 um long body is about 16 ohm and the rest the heads.
 - R_b2 in series with Q2's base. With only C2 at the cascode base, the ground lead made K fall below 0 near
   34 GHz.
 - R_L across Lc. Without it |S22| reaches 0.96 near 6 GHz and K falls to 0.92 at the fast corner.
 
-The least mu is 1.00004 and abs(Delta) reaches 0.999 at the low end of the sweep, where both DC blocks reflect
-nearly all power. That is a lossless limit, not a gain, so the rows sit on K and abs(Delta). K has little margin on
-the extracted block (1.0004 at fast_0 in the run below), so a layout change must be followed by a look at it.
+The least mu is near 1 and abs(Delta) reaches 0.999 at the low end of the sweep, where both DC blocks reflect
+nearly all power. That is a lossless limit, not a gain, so the rows sit on K and abs(Delta). On the RC extraction
+K falls to 0.833 at fast_0, which fails our own k_min row and stands in `signoff/pending`. On the capacitance-only
+extraction it was 1.0004 at the same corner.
 
 ## Schematic figures
 
 Made by `python -m kiemat.ngspice benches/BENCH.sp --include models/inductor2.lib --corner CORNER` on the
 committed `cells/lna.spice` (the VCE row with `--vdd 1.65`), before layout. These are pre-layout figures. The
-signed-off ones come from `signoff run` on the extracted netlist and are listed under "Sign-off figures".
+signed-off ones come from `signoff run` on the extracted netlist and are listed under "Sign-off figures". The NF
+row was run again with the noisy spiral loss. The schematic alone misses it at every 85 C corner.
 
 | figure | limit | typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
 |---|---|---|---|---|---|---|---|
@@ -217,36 +281,55 @@ signed-off ones come from `signoff run` on the extracted netlist and are listed 
 | s21_min_db | 12 min | 13.9 | 12.1 | 14.4 | 12.3 | 12.7 | 11.1 |
 | s11_max_db | -10 max | -14.7 | -15.7 | -11.7 | -11.6 | -14.4 | -18.7 |
 | s22_max_db | -10 max (stretch) | -4.8 | -5.5 | -8.2 | -9.5 | -2.9 | -3.3 |
-| nf_db | 3.0 max | 1.16 | 1.77 | 1.43 | 2.16 | 0.95 | 1.49 |
+| nf_db | 3.0 max | 2.11 | 3.19 | 2.24 | 3.35 | 2.10 | 3.20 |
 | k_min | 1 min (own row) | 1.20 | 1.26 | 1.26 | 1.27 | 1.12 | 1.22 |
 | mos_vmax_v | | 0.52 | 0.52 | 0.55 | 0.55 | 0.49 | 0.50 |
 
 ## Sign-off figures
 
-Made by `signoff run signoff/lna.toml` in `.ci/run` on a clean clone (`build/signoff/lna/spec/values.csv`), on
-the project's own extraction (kpex 2.5D wiring capacitance plus each spiral's oxide and substrate branch). DRC
-and LVS of the block pass, and the last line is SIGNOFF OPEN because one fault entry survives (see "Faults").
+Made by `signoff run signoff/lna.toml` in `.ci/run` on a clean clone with HOME empty
+(`build/signoff/lna/spec/values.csv`), on the project's own RC extraction. DRC, LVS and pex pass. The spec rows
+below that fail, our k_min row and the five fault entries that they disarm stand in `signoff/pending`, so the last
+line is SIGNOFF OPEN.
 
 | row | limit | typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
 |---|---|---|---|---|---|---|---|
-| nf_db | 3.0 max | 1.20 | 1.84 | 1.50 | 2.25 | 0.98 | 1.54 |
-| s21_min_db | 12 min | 15.00 | 12.99 | 14.59 | 12.43 | 14.30 | 12.54 |
-| s11_max_db | -10 max | -16.3 | -15.3 | -12.7 | -11.7 | -20.1 | -26.4 |
-| idd_ma | 2.0 max | 1.50 | 1.56 | 1.31 | 1.34 | 1.68 | 1.78 |
-| vce_max_v at 1.65 V | 1.4 max | 1.16 | 1.09 | 1.17 | 1.11 | 1.16 | 1.08 |
-| s22_max_db (stretch) | -10 max | -10.7 | -11.2 | -16.8 | -16.4 | -5.6 | -6.0 |
-| k_min (own row) | 1 min | 1.001 | 1.002 | 1.002 | 1.002 | 1.0004 | 1.001 |
-| delta_max (own row) | 1 max | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 | 0.999 |
+| nf_db | 3.0 max | 4.84 | 6.29 | 4.88 | 6.38 | 4.94 | 6.36 |
+| s21_min_db | 12 min | 12.33 | 9.80 | 12.15 | 9.38 | 11.17 | 9.06 |
+| s11_max_db | -10 max | -16.8 | -13.6 | -10.9 | -9.6 | -13.9 | -14.0 |
+| idd_ma | 2.0 max | 1.51 | 1.59 | 1.33 | 1.36 | 1.70 | 1.81 |
+| vce_max_v at 1.65 V | 1.4 max | 1.15 | 1.09 | 1.16 | 1.11 | 1.15 | 1.07 |
+| s22_max_db (stretch) | -10 max | -6.9 | -9.2 | -11.2 | -15.9 | -3.1 | -4.3 |
+| k_min (own row) | 1 min | 1.007 | 1.009 | 1.008 | 1.010 | 0.833 | 1.008 |
+| delta_max (own row) | 1 max | 0.998 | 0.998 | 0.998 | 0.998 | 0.999 | 0.998 |
 
-The core area is 326,004 um2 (the bounding box of the drawn block, limit 350,000 um2). The gain spread over 30
-mismatch samples at typ_0 is 0.42 dB (stretch limit 0.5 dB). The IIP3 stretch row has no bench yet. The worst
-binding margins are S21 at slow_85 (0.43 dB) and S11 at slow_85 (1.7 dB). K is least at the top of the sweep
-(1.0004 at 59.95 GHz, fast_0) and falls towards 1 as the frequency rises, so the sweep does not show what
-happens above 60 GHz.
+The core area is 326,004 um2 (limit 350,000 um2). The gain spread over 30 mismatch samples at typ_0 is 0.55 dB,
+over the 0.5 dB stretch limit. The IIP3 stretch row has no bench yet. The binding rows that fail are NF at every
+corner (worst 6.38 dB at slow_85, 3.38 dB over), S21 at four corners (worst 9.06 dB at fast_85), S11 at slow_85
+(-9.64 dB) and K at fast_0. The supply current (1.81 mA at fast_85, 0.19 mA under the row) and the largest VCE
+(1.16 V at slow_0) meet their rows.
+
+The capacitance-only extraction with noiseless spirals read NF 1.20 to 2.25 dB, S21 12.43 dB and S11 -11.65 dB
+at worst. Two changes made the figures honest, and the NF study below, run on the same extracted netlist with
+`python -m kiemat.ngspice` and chosen wiring resistors set to 1 uohm, splits their shares at slow_85:
+
+| extracted netlist | nf_db typ_0 | nf_db slow_85 | s21_min_db slow_85 | s11_max_db slow_85 |
+|---|---|---|---|---|
+| all wiring R shorted (noisy spirals only) | 2.14 | 3.41 | 12.44 | -11.66 |
+| vb1 and VSS wiring shorted | 2.42 | 3.81 | 10.91 | -10.50 |
+| VSS wiring shorted | 4.05 | 5.61 | 8.63 | -9.33 |
+| vb1 wiring shorted | 3.73 | 5.24 | 11.71 | -9.34 |
+| as extracted | 4.84 | 6.38 | 9.38 | -9.64 |
+
+The noisy spiral loss alone takes NF over 3.0 dB at 85 C, as the schematic runs show. The 22.8 ohm between Lp's
+foot and C1 and the 26.2 ohm of C1's return then add about 2.6 dB, because they sit in series with Lp's AC ground
+at the input. Their share of S21 has both signs, since they also damp and detune the input match. A redesign with
+a sized layout is needed, with Lp's cold end and C1 grounded by wide TopMetal straps and via arrays.
 
 With the mutual coupling of the placed spirals (`make coupled`, k of -0.007 to -0.015 from the filament model of
-`kiemat/coupling.py`) the worst S11 is -11.17 dB (fast_0) and the worst S21 12.46 dB, both inside the rows.
-signoff itself does not see the coupling, which is why `make coupled` runs in CI.
+`kiemat/coupling.py`) the worst S11 is -10.29 dB (fast_0) and the worst S21 8.74 dB (fast_85). signoff itself does
+not see the coupling, so `make coupled` runs in CI. It fails on a miss unless `signoff/pending` holds it as
+`kiemat:coupled:FIGURE`, and also fails when a listed figure meets its row.
 
 ## Faults
 
@@ -254,15 +337,20 @@ Each fault was first run on the schematic: the patch applied to a copy, `make ne
 `python -m kiemat.ngspice` at the six corners. signoff's fault check then plants it in a copy of the project,
 rebuilds, and runs the row it names on the extracted netlist.
 
-| fault | planted by | entry | signoff result |
-|---|---|---|---|
-| Le doubled in the layout only | `tests/faults/le_doubled_layout.patch`, `make gds` | `lvs` | caught |
-| Le doubled (1.88 to 3.72 nH, both views) | `tests/faults/le_doubled.patch`, `make netlist gds extract` | `spec:s11_max_db` | survives: worst S11 -10.99 dB (fast_0); listed in `signoff/pending` |
-| the same | the same | `spec:s21_min_db` (le_doubled_gain) | caught: 8.76 dB at fast_85 |
-| Cex deleted | `tests/faults/cex_deleted.patch` | `spec:s11_max_db` | caught: -6.43 dB at slow_0 |
-| Q1 with 5 emitters | `tests/faults/q1_half_emitters.patch` | `spec:s21_min_db` | caught: 9.66 dB at slow_85 |
-| the same | the same | `spec:nf_db` | caught: 3.13 dB at slow_85 |
+A fault entry can catch only a row that passes without it. On the RC extraction the S11, S21 and NF rows fail on
+the unfaulted block, so signoff judges the five spec entries as unable to catch anything, and each stands in
+`signoff/pending` until its row is met. The last column gives the result on the capacitance-only extraction with
+noiseless spirals, before that change.
+
+| fault | planted by | entry | signoff result now | before |
+|---|---|---|---|---|
+| Le doubled in the layout only | `tests/faults/le_doubled_layout.patch`, `make gds` | `lvs` | caught | caught |
+| Le doubled (1.88 to 3.72 nH, both views) | `tests/faults/le_doubled.patch`, `make netlist gds extract` | `spec:s11_max_db` | row fails unfaulted; listed | survived: worst S11 -10.99 dB (fast_0) |
+| the same | the same | `spec:s21_min_db` (le_doubled_gain) | row fails unfaulted; listed | caught: 8.76 dB at fast_85 |
+| Cex deleted | `tests/faults/cex_deleted.patch` | `spec:s11_max_db` | row fails unfaulted; listed | caught: -6.43 dB at slow_0 |
+| Q1 with 5 emitters | `tests/faults/q1_half_emitters.patch` | `spec:s21_min_db` | row fails unfaulted; listed | caught: 9.66 dB at slow_85 |
+| the same | the same | `spec:nf_db` | row fails unfaulted; listed | caught: 3.13 dB at slow_85 |
 
 On the first schematic sizing, Le doubled sent S11 to -8.5 dB at fast_0. The match was then retuned on the
-extracted layout (Cs, Cex and Cout moved, the tank trim removed), and the doubled Le now keeps S11 inside the row
-while the worst gain falls by 3.7 dB. The design was not changed to make the S11 entry catch it.
+capacitance-only extraction (Cs, Cex and Cout moved, the tank trim removed), and the doubled Le then kept S11
+inside the row while the worst gain fell by 3.7 dB. The design was not changed to make the S11 entry catch it.
