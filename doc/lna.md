@@ -214,8 +214,8 @@ the wiring carries no inductance.
 
 The resistance of each RF return is measured on the extracted wiring by `make returns` (`kiemat/returns.py`,
 1 A into the device terminal with the end node held, solved on the resistor network). `tests/test_returns.py`
-holds the solver against series, parallel and bridge networks and against ngspice. The run of the committed layout
-gives:
+holds the solver against series, parallel and bridge networks and against ngspice. `make returns` in the
+`.ci/run` of a clean clone of 4168a55 gives:
 
 | path | from | to | R |
 |---|---|---|---|
@@ -287,7 +287,7 @@ row was run again with the noisy spiral loss. The schematic alone misses it at e
 
 ## Sign-off figures
 
-Made by `signoff run signoff/lna.toml` in `.ci/run` on a clean clone with HOME empty
+Made by `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of 4168a55 with HOME empty
 (`build/signoff/lna/spec/values.csv`), on the project's own RC extraction. DRC, LVS and pex pass. The spec rows
 below that fail, our k_min row and the five fault entries that they disarm stand in `signoff/pending`, so the last
 line is SIGNOFF OPEN.
