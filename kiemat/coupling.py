@@ -1,12 +1,9 @@
 """Mutual inductance between the placed inductor2 spirals, from their drawn turns."""
 
 import itertools
-import json
 import math
 import os
 import re
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -391,20 +388,9 @@ def read_gds(gds_path, cell="lna"):
     gds_path = Path(gds_path)
     if not gds_path.is_file():
         raise CouplingError(f"{gds_path} does not exist")
-    klayout = os.environ.get("KLAYOUT", "klayout")
-    with tempfile.TemporaryDirectory(prefix="coupling-") as folder:
-        script, out = Path(folder) / "reader.py", Path(folder) / "spirals.json"
-        script.write_text(READER)
-        env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
-        command = [klayout, "-zz", "-rd", f"gds={gds_path.resolve()}", "-rd", f"cell={cell}", "-rd", f"out={out}",
-                   "-r", str(script)]
-        try:
-            done = subprocess.run(command, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        except OSError as error:
-            raise CouplingError(f"cannot run {klayout}: {error}") from None
-        if done.returncode != 0 or not out.is_file():
-            raise CouplingError(f"reading {gds_path} failed: {done.stdout.strip()[-600:]}")
-        try:
-            return json.loads(out.read_text())
-        except json.JSONDecodeError as error:
-            raise CouplingError(f"the reader wrote no readable list: {error}") from None
+    env = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
+    try:
+        return pex.klayout_json(READER, {"gds": gds_path.resolve(), "cell": cell},
+                                os.environ.get("KLAYOUT", "klayout"), env)
+    except pex.PexError as error:
+        raise CouplingError(f"reading {gds_path} {error}") from None

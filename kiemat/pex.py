@@ -30,7 +30,8 @@ METAL_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5
              "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3}
 
 # the one check problem that kpex may report: a labelled net that the schematic has as no pin
-UNPINNED = re.compile(r"the netlist has ports without pins? in the schematic: (?P<names>.+?)(?: and (?P<more>\d+) more)?")
+UNPINNED = re.compile(r"the netlist has ports without pins? in the schematic: "
+                      r"(?P<names>.+?)(?: and (?P<more>\d+) more)?")
 
 # body or substrate terminal of each kit model, by position
 BODY = {"npn13g2": 3, "rppd": 2, "rhigh": 2, "rsil": 2, "inductor2": 2,
@@ -243,8 +244,8 @@ def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC"):
     after the netlist is written, so a failed run with check problems alone still gives a netlist."""
     result = run_dir / "result.json"
     result.unlink(missing_ok=True)
-    command = [str(kpex), "extract", *KPEX_OPTIONS, "--mode", mode, "--gds", str(gds), "--schematic", str(schematic_copy),
-               "--cell", cell, "--out-dir", str(run_dir), "--out-result", str(result)]
+    command = [str(kpex), "extract", *KPEX_OPTIONS, "--mode", mode, "--gds", str(gds),
+               "--schematic", str(schematic_copy), "--cell", cell, "--out-dir", str(run_dir), "--out-result", str(result)]
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")
         handle.flush()
@@ -345,21 +346,32 @@ with open(out, "w") as handle:
 '''
 
 
-def layout_labels(gds, cell, klayout=None):
-    """Text labels of the top cell, through KLayout."""
+def klayout_json(script, values, klayout=None, env=None):
+    """Run script in klayout -zz with -rd values and -rd out, and read the JSON it writes to out."""
     klayout = klayout or os.environ.get("KPEX_KLAYOUT_EXE") or "klayout"
-    with tempfile.TemporaryDirectory(prefix="labels-") as folder:
-        script, out = Path(folder) / "labels.py", Path(folder) / "labels.json"
-        script.write_text(LABEL_READER)
-        command = [klayout, "-zz", "-rd", f"gds={Path(gds).resolve()}", "-rd", f"cell={cell}", "-rd", f"out={out}",
-                   "-r", str(script)]
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        path, out = Path(folder) / "script.py", Path(folder) / "out.json"
+        path.write_text(script)
+        command = [klayout, "-zz", *(word for key, value in values.items() for word in ("-rd", f"{key}={value}")),
+                   "-rd", f"out={out}", "-r", str(path)]
         try:
-            done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            done = subprocess.run(command, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise PexError(f"cannot run {klayout}: {error}") from None
         if done.returncode != 0 or not out.is_file():
-            raise PexError(f"reading the labels of {gds} failed: {done.stdout.strip()[-400:]}")
-        return json.loads(out.read_text())
+            raise PexError(f"failed: {done.stdout.strip()[-600:]}")
+        try:
+            return json.loads(out.read_text())
+        except json.JSONDecodeError as error:
+            raise PexError(f"wrote no readable JSON: {error}") from None
+
+
+def layout_labels(gds, cell):
+    """Text labels of the top cell, through KLayout."""
+    try:
+        return klayout_json(LABEL_READER, {"gds": Path(gds).resolve(), "cell": cell})
+    except PexError as error:
+        raise PexError(f"reading the labels of {gds} {error}") from None
 
 
 def named_by_nets(schematic, found, ground):
