@@ -202,8 +202,9 @@ branch as elements, and keeps kpex's resistor network. A net keeps its name at i
 become NET__1, NET__2 and so on, which benches reach as `v(xdut.NET__3)`. Each wiring resistor on one metal gets
 that metal's tc1 from the SG13G2 Process Specification, 2.13 (Metal1 3400 ppm/K, Metal2 to Metal5 3500 ppm/K,
 TopMetal1 3700 ppm/K, TopMetal2 3800 ppm/K). A via or contact keeps its 27 C value, since the specification
-gives no coefficient for them. The extraction holds 5163 wiring resistors and 574 fF of wiring capacitance, and
-signoff's pex check passes on it (867.9 fF with the spiral branches).
+gives no coefficient for them. In the `.ci/run` of a clean clone of 4168a55 the extraction holds 5163 wiring
+resistors and 574 fF of wiring capacitance, and signoff's pex check passes on it (867.9 fF with the spiral
+branches).
 
 kpex's own netlist check fails the run because the nets that the layout labels for the benches (base1, e1, mid,
 out, vcas, vb1, ref, m1d, m2d, dec, b2) are ports of its netlist and no pins of the schematic. kiemat.pex reads
@@ -256,8 +257,9 @@ or more and abs(Delta) at 1 or less at every corner on the extracted netlist.
 Three parts of the circuit are there for this:
 - C_dec (7.8 pF) with R_dec in series decouples VCC on chip, so Lc's RF current does not return through the
   supply lead. Without it the 1 nH lead adds to Lc and detunes the tank. R_dec damps the resonance of the lead
-  with C_dec near 1.8 GHz. It is 25.0 ohm at typ and 27 C (23.0 to 26.7 ohm over the res corners and 0 to 85 C,
-  from an .op of the kit's rppd model), of which the 0.5 um long body is about 16 ohm and the rest the heads.
+  with C_dec near 1.8 GHz. It is 25.0 ohm at typ and 27 C (23.0 to 26.7 ohm over res_bcs to res_wcs and 0 to
+  85 C, from a one-resistor ngspice .op of the kit's rppd with cornerRES.lib), of which the 0.5 um long body is
+  about 16 ohm and the rest the heads.
 - R_b2 in series with Q2's base. With only C2 at the cascode base, the ground lead made K fall below 0 near
   34 GHz.
 - R_L across Lc. Without it |S22| reaches 0.96 near 6 GHz and K falls to 0.92 at the fast corner.
@@ -311,7 +313,8 @@ corner (worst 6.38 dB at slow_85, 3.38 dB over), S21 at four corners (worst 9.06
 
 The capacitance-only extraction with noiseless spirals read NF 1.20 to 2.25 dB, S21 12.43 dB and S11 -11.65 dB
 at worst. Two changes made the figures honest, and the NF study below, run on the same extracted netlist with
-`python -m kiemat.ngspice` and chosen wiring resistors set to 1 uohm, splits their shares at slow_85:
+`python -m kiemat.ngspice` and chosen wiring resistors set to 1 uohm, splits their shares. It ran on a local
+build of 4168a55, whose extracted netlist gives the same sign-off figures as the clean clone:
 
 | extracted netlist | nf_db typ_0 | nf_db slow_85 | s21_min_db slow_85 | s11_max_db slow_85 |
 |---|---|---|---|---|
