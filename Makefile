@@ -13,7 +13,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: lna setup netlist netlist-fallback gds extract returns coupled signoff test pytest clean
+.PHONY: lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -62,15 +62,18 @@ build/extracted/lna.spice: build/gds/lna.gds cells/lna.spice kiemat/pex.py kiema
 	TMPDIR=$(CURDIR)/build/tmp/extract KLAYOUT_PATH=$(KIT_KLAYOUT) KPEX_KLAYOUT_EXE=$(KLAYOUT) $(PYTHON) -m kiemat.pex --kpex $(KPEX) --gds build/gds/lna.gds \
 	    --schematic cells/lna.spice --sized design/lna.sized.toml --run-dir build/pex/lna -o $@
 
-# resistance of each RF ground return in the extracted wiring
-returns: build/extracted/lna.spice
-	$(PYTHON) -m kiemat.returns build/extracted/lna.spice
+# resistance of each RF ground return in the extracted wiring, and its partial inductance along the drawn path
+returns: build/extracted/lna.spice build/gds/lna.gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m kiemat.returns build/extracted/lna.spice --gds build/gds/lna.gds
 
-# sp bench with the mutual coupling of the placed spirals, which signoff's netlist can't carry
+# the coupled bench at every corner, through signoff (it runs coupled-run once for each corner)
 coupled: build/extracted/lna.spice build/gds/lna.gds
-	rm -rf build/coupled
-	mkdir -p build/tmp/coupled
-	TMPDIR=$(CURDIR)/build/tmp/coupled KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) benches/coupled.py --netlist build/extracted/lna.spice --gds build/gds/lna.gds --folder build/coupled
+	signoff sim signoff/lna.toml coupled
+
+# one corner of the coupled bench, in the run folder that signoff gives; the kit's PCells need their own TMPDIR
+coupled-run:
+	@test -n "$(SIGNOFF_DIR)" || { echo "coupled-run: SIGNOFF_DIR is not set; run make coupled" >&2; exit 1; }
+	TMPDIR=$(SIGNOFF_DIR) KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) benches/coupled.py --gds build/gds/lna.gds
 
 signoff:
 	signoff run signoff/lna.toml
@@ -78,7 +81,7 @@ signoff:
 pytest:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m pytest -q tests
 
-test: setup netlist gds extract returns pytest coupled signoff
+test: setup netlist gds extract returns pytest signoff
 
 clean:
 	rm -rf build

@@ -1,70 +1,85 @@
-"""The sp bench at every corner with and without the spirals' mutual coupling from the layout."""
+"""Coupled bench: the sp and noise benches on signoff's netlist, with the mutual inductance of the placed
+spirals and the partial inductance of the RF ground returns, both from the layout.
+
+signoff runs it once for each corner (command bench, signoff/lna.toml) with SIGNOFF_HEADER, SIGNOFF_NETLIST
+and SIGNOFF_DIR set. It prints the figures of both decks as 'name = number'."""
 
 import argparse
+import math
+import os
 import re
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kiemat import ngspice  # noqa: E402
+from kiemat import ngspice, pex, returns  # noqa: E402
 from kiemat.coupling import CouplingError, coupling_from_gds, k_lines  # noqa: E402
 
-FIGURES = ("s11_max_db", "s21_min_db", "s22_max_db")
-WORST = {"s11_max_db": max, "s21_min_db": min, "s22_max_db": max}
+DECKS = {"sp": ("s11_max_db", "s21_min_db", "s22_max_db", "s21_db", "mu_min"), "noise": ("nf_db",)}
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
 
 
 class BenchError(Exception):
     pass
 
 
-def limits(path=ngspice.LIMITS):
-    """The binding bounds of the limits file on the sp figures that this run gives."""
-    import tomllib
-    bounds = {}
-    for row in tomllib.loads(Path(path).read_text()).get("spec", []):
-        figure = row.get("figure", "")
-        if figure.startswith("sp.") and figure[3:] in FIGURES and not row.get("stretch"):
-            bounds[figure[3:]] = (row.get("min"), row.get("max"))
-    for name in ("s11_max_db", "s21_min_db"):
-        if name not in bounds:
-            raise BenchError(f"{path} has no binding row on sp.{name}")
-    return bounds
+def environment(env):
+    """The settings that signoff gives a command bench."""
+    if missing := [name for name in ENVIRONMENT if not env.get(name)]:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs this bench (signoff sim signoff/lna.toml coupled)")
+    try:
+        temp = float(env["SIGNOFF_TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP is {env['SIGNOFF_TEMP']!r}") from None
+    return Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]), temp
 
 
-def misses(found, bounds):
-    """Each figure that is past its bound, as text."""
-    text = []
-    for name, (low, high) in bounds.items():
-        if low is not None and found[name] < low:
-            text.append(f"{name} = {found[name]:.4f} is under {low}")
-        if high is not None and found[name] > high:
-            text.append(f"{name} = {found[name]:.4f} is over {high}")
-    return text
-
-
-def listed(path):
-    """Figures whose miss stands on the open list as kiemat:coupled:FIGURE."""
-    rows = set()
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+def with_returns(text, cell, entries):
+    """The netlist with each return's inductor between the device's ground terminal and its old node.
+    entries: (name, device, node, henry)."""
+    lines = text.split("\n")
+    inside, done, out = False, set(), []
+    wanted = {device.lower(): (name, node, henry) for name, device, node, henry in entries}
+    for line in lines:
         words = line.split()
-        if not words or line.startswith("#") or not words[0].startswith("kiemat:coupled"):
-            continue
-        parts = words[0].split(":")
-        if len(parts) != 3 or parts[2] not in FIGURES or len(words) < 2:
-            raise BenchError(f"{path}, line {number}: cannot read the row '{line[:60]}'")
-        rows.add(parts[2])
-    return rows
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            out += [f"Lret_{name} ret_{name} {node} {henry:.6e}" for name, _, node, henry in entries]
+            inside = False
+        elif inside and words and words[0].lower() in wanted:
+            name, node, _ = wanted[words[0].lower()]
+            positional = [index for index, word in enumerate(words) if "=" not in word]
+            if node not in words[1:]:
+                raise BenchError(f"{words[0]} is not on {node}")
+            index = words.index(node, 1)
+            if words.count(node) != 1 or index == positional[-1]:
+                raise BenchError(f"{words[0]} has {node} on no single terminal")
+            words[index] = f"ret_{name}"
+            line = " ".join(words)
+            done.add(words[0].lower())
+        out.append(line)
+    if missing := sorted(set(wanted) - done):
+        raise BenchError(f"the netlist has no {', '.join(missing)} in {cell}")
+    return "\n".join(out)
 
 
-def judge(missed, rows):
-    """Failures: a miss that the open list lacks, and a listed figure that no longer misses."""
-    names = {line.split()[0] for line in missed}
-    return ([line for line in missed if line.split()[0] not in rows]
-            + [f"{name} is listed as open but meets its row; remove kiemat:coupled:{name}"
-               for name in sorted(rows - names)])
+def return_k_lines(names, matrix, instance="xdut"):
+    """K lines between the return inductors inside the block instance."""
+    lines = []
+    for first in range(len(names)):
+        for second in range(first + 1, len(names)):
+            own = matrix[first][first] * matrix[second][second]
+            if not own > 0:
+                raise BenchError(f"the returns {names[first]} and {names[second]} have no positive inductance")
+            k = matrix[first][second] / math.sqrt(own)
+            if not abs(k) < 1:
+                raise BenchError(f"returns {names[first]} and {names[second]} couple with k = {k:.4f}")
+            lines.append(f"kret_{names[first]}_{names[second]} l.{instance}.lret_{names[first]} "
+                         f"l.{instance}.lret_{names[second]} {k:.6e}")
+    return lines
 
 
 def block_instance(text, block="lna"):
@@ -81,105 +96,74 @@ def block_instance(text, block="lna"):
     return names[0]
 
 
-def coupled_deck(bench, lines):
-    """The bench with the K lines ahead of its control block; relative includes made absolute."""
-    text = Path(bench).read_text()
-    body = []
-    for line in text.split("\n"):
-        include = re.match(r"""(?i)^(\s*\.inc\w*)\s+['"]?([^'"\s]+)['"]?""", line)
-        if include and not Path(include[2]).is_absolute():
-            line = f'{include[1]} "{(Path(bench).parent / include[2]).resolve()}"'
-        body.append(line)
-    for index, line in enumerate(body):
-        if index and line.strip().lower() in (".control", ".end"):
-            return "\n".join(body[:index] + ["* mutual coupling of the placed spirals", *lines] + body[index:])
-    raise BenchError(f"{bench} has neither .control nor .end")
+def deck(bench, header, netlist, extra):
+    """A run deck as signoff writes one: the header, the netlist, the bench without its own models and cells,
+    the extra lines, and the header's parameters again so that they win over the bench's defaults."""
+    lines = Path(bench).read_text().split("\n")
+    if lines[0].lstrip().startswith("."):
+        raise BenchError(f"{bench} has no title line")
+    head = Path(header).read_text().strip().split("\n")
+    settings = [line for line in head if re.match(r"(?i)^\.param\b", line.strip())]
+    body = [line for line in lines[1:]
+            if line.strip().lower() != ".end" and not ngspice.KIT_LINE.match(line.strip())]
+    if any(re.match(r"(?i)^\s*\.(inc\w*|lib)\b", line) for line in body):
+        raise BenchError(f"{bench} includes files of its own")
+    spare = ".param " + " ".join(f"kiemat_spare{n}=0" for n in range(100))
+    return "\n".join([lines[0], *head, f'.include "{Path(netlist).resolve()}"', *extra, *body, *settings,
+                      spare, ".end", ""])
 
 
-def worst(results):
-    """Worst value of each figure over the corners: {corner: {figure: value}} -> {figure: value}."""
-    if not results:
-        raise BenchError("no corner ran")
-    found = {}
-    for name, pick in WORST.items():
-        values = [figures[name] for figures in results.values() if name in figures]
-        if len(values) != len(results):
-            raise BenchError(f"{name} is missing at some corner")
-        found[name] = pick(values)
-    return found
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/coupled.py", description=__doc__)
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "lna.spice"))
-    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "lna.gds"))
-    parser.add_argument("--bench", default=str(ROOT / "benches" / "sp.sp"))
+def main(argv=None, env=None):
+    parser = argparse.ArgumentParser(prog="benches/coupled.py", description=__doc__.split("\n\n")[0])
+    parser.add_argument("--gds", default="build/gds/lna.gds")
     parser.add_argument("--cell", default="lna")
-    parser.add_argument("--include", action="append", help="model files (default: models/inductor2.lib)")
-    parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "coupled"), help="run folders go below it")
-    parser.add_argument("--pending", default=str(ROOT / "signoff" / "pending"),
-                        help="open list; a miss passes only where it holds kiemat:coupled:FIGURE")
+    parser.add_argument("--ground", default="VSS")
+    parser.add_argument("--benches", default=str(ROOT / "benches"), help="folder of sp.sp and noise.sp")
     args = parser.parse_args(argv)
-
     try:
-        return run(args)
-    except (BenchError, CouplingError, ngspice.SimulationError, OSError) as error:
+        return run(args, os.environ if env is None else env)
+    except (BenchError, CouplingError, returns.ReturnError, pex.PexError, ngspice.SimulationError,
+            OSError, UnicodeDecodeError) as error:
         print(f"coupled: {error}", file=sys.stderr)
         return 1
 
 
-def run(args):
-    includes = args.include or [str(ROOT / "models" / "inductor2.lib")]
-    for path in (args.netlist, args.gds, args.bench, *includes):
-        if not Path(path).is_file():
+def run(args, env):
+    header, netlist, folder, temp = environment(env)
+    for path in (header, netlist, Path(args.gds)):
+        if not path.is_file():
             raise BenchError(f"{path} does not exist")
-    every = ngspice.corners()
-    names = args.corner or list(every)
-    if unknown := [name for name in names if name not in every]:
-        raise BenchError(f"no corner {unknown[0]} in the limits file")
+    text = netlist.read_text()
+    circuit = pex.read_netlist(text, str(netlist), args.cell)
 
-    bounds = limits()
-    rows = listed(args.pending)
-    pairs = coupling_from_gds(args.gds, args.cell, args.netlist)
+    # spirals: mutual inductance from the placed turns
+    pairs = coupling_from_gds(args.gds, args.cell, netlist)
     if not pairs:
         raise BenchError(f"{args.gds} holds fewer than two spirals")
-    spirals = {}
     for pair in pairs:
-        spirals.setdefault(pair.first.name, pair.first)
-        spirals.setdefault(pair.second.name, pair.second)
-    for placed in spirals.values():
-        la, lb = (net or "no label" for net in placed.leads)
-        print(f"{placed.name}: {placed.spiral}, LA on {la}, LB on {lb}, p = {placed.nets[0]}")
-    for pair in pairs:
-        print(f"k {pair.first.name} {pair.second.name} = {pair.k:+.5f} (M = {pair.mutual * 1e12:+.3f} pH)")
+        print(f"spirals {pair.first.name} {pair.second.name}: k {pair.k:+.5f}, M {pair.mutual * 1e12:+.3f} pH")
 
-    Path(args.folder).mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="run-", dir=args.folder))
-    print(f"run folders in {folder}")
-    deck = folder / f"{Path(args.bench).stem}_coupled.sp"
-    instance = block_instance(Path(args.bench).read_text())
-    deck.write_text(coupled_deck(args.bench, k_lines(pairs, instance)))
+    # returns: partial inductance along the drawn path to the ground pin
+    layout = returns.read_ground(args.gds, args.cell, args.ground)
+    names, devices, nodes, matrix, segments = returns.return_inductance(layout, circuit, str(netlist), args.ground)
+    for number, name in enumerate(names):
+        length = sum(segment.length for segment in segments[number])
+        print(f"return {name}: {devices[number]} at {nodes[number]}, {length:.1f} um in {len(segments[number])} "
+              f"segments, L {matrix[number][number] * 1e12:.1f} pH")
+    entries = [(name, devices[number], nodes[number], matrix[number][number]) for number, name in enumerate(names)]
+    changed = folder / "coupled.spice"
+    changed.write_text(with_returns(text, args.cell, entries))
 
-    results = {}
-    for name in names:
-        corner = every[name]
-        plain = ngspice.run(args.bench, args.netlist, includes, corner, {}, FIGURES,
-                            folder / name / "plain").figures
-        coupled = ngspice.run(deck, args.netlist, includes, corner, {}, FIGURES,
-                              folder / name / "coupled").figures
-        results[name] = coupled
-        changes = ", ".join(f"{figure} {plain[figure]:.3f} -> {coupled[figure]:.3f}" for figure in FIGURES)
-        print(f"{name}: {changes} dB")
-
-    found = worst(results)
-    print(f"coupled: s11_max_db = {found['s11_max_db']:.4f} s21_min_db = {found['s21_min_db']:.4f}")
-    missed = misses(found, bounds)
-    for line in missed:
-        print(f"coupled: with the coupling {line}" + (" (open, listed)" if line.split()[0] in rows else ""))
-    if failed := judge(missed, rows):
-        print(f"coupled: {'; '.join(failed)}", file=sys.stderr)
-        return 1
+    for name, wanted in DECKS.items():
+        bench = Path(args.benches) / f"{name}.sp"
+        instance = block_instance(bench.read_text(), args.cell)
+        extra = (["* mutual inductance of the placed spirals", *k_lines(pairs, instance),
+                  "* coupling between the ground returns", *return_k_lines(names, matrix, instance)])
+        run_folder = folder / f"coupled_{name}"
+        run_folder.mkdir(exist_ok=True)
+        found = ngspice.execute(deck(bench, header, changed, extra), run_folder, temp, wanted)
+        for figure in wanted:
+            print(f"{figure} = {found.figures[figure]:.10g}")
     return 0
 
 

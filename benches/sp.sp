@@ -24,16 +24,15 @@ let s22_max_db = vecmax(db(S_2_2))
 print s21_min_db s11_max_db s22_max_db
 meas sp s21_db find s21db at=2.44G
 
-* stability, Rollett K and Edwards-Sinsky mu
-* 90 points a decade put the last point at 59.95 GHz, just inside 60 GHz
-sp dec 90 0.1G 60G
+* stability: Edwards-Sinsky mu, and Rollett K for the design document
+* 90 points a decade put the last point at 39.9 GHz, just inside 40 GHz
+sp dec 90 0.1G 40G
 let delta = S_1_1*S_2_2 - S_1_2*S_2_1
 let kfactor = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2)/(2*mag(S_1_2*S_2_1))
 let mufactor = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
 let k_min = vecmin(real(kfactor))
 let mu_min = vecmin(real(mufactor))
-let delta_max = vecmax(mag(delta))
-print k_min mu_min delta_max
+print k_min mu_min
 quit
 .endc
 

@@ -268,7 +268,7 @@ def k_lines(found, instance="xdut"):
 
 # layout reading, run inside klayout so that the kit's PCells resolve
 
-READER = r'''
+NET_BUILDER = r'''
 import json
 import re
 
@@ -311,13 +311,8 @@ def parameters(layout, cell):
     raise RuntimeError(f"cell {cell.name} is an inductor2 without its parameter label")
 
 
-def main():
-    layout = db.Layout()
-    layout.read(gds)
-    top = layout.cell(cell)
-    if top is None:
-        raise RuntimeError(f"{gds} has no cell {cell}")
-
+def nets(layout, top):
+    """Nets of the top cell over every metal, with the top cell's labels; no spiral joins its own two nets."""
     # metal outside the IND markers, so that no spiral joins its own two nets
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     markers = l2n.make_polygon_layer(layout.layer(*IND), "ind")
@@ -347,6 +342,23 @@ def main():
             l2n.connect(region, cuts[number])
             l2n.connect(cuts[number], metals[number + 1])
     l2n.extract_netlist()
+    return l2n, metals, cuts
+
+
+def top_cell():
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(cell)
+    if top is None:
+        raise RuntimeError(f"{gds} has no cell {cell}")
+    return layout, top
+'''
+
+READER = NET_BUILDER + r'''
+
+def main():
+    layout, top = top_cell()
+    l2n, metals, cuts = nets(layout, top)
 
     found = []
     instances = db.RecursiveInstanceIterator(layout, top)
@@ -358,7 +370,7 @@ def main():
             where = instances.dtrans() * instances.inst_dtrans()
             origin = where * db.DPoint(0, 0)
             unit_x, unit_y = where * db.DPoint(1, 0) - origin, where * db.DPoint(0, 1) - origin
-            nets = {}
+            leads = {}
             ends = dict(texts(layout, child, IND_TEXT))
             for end in ("LA", "LB"):
                 if end not in ends:
@@ -366,9 +378,9 @@ def main():
                 lead = metals[6] if params["nr_r"] == 1 else metals[5]
                 point = where * db.DPoint(ends[end].x, ends[end].y - 0.5)
                 net = l2n.probe_net(lead, point)
-                nets[end] = net.name if net is not None and net.name else None
+                leads[end] = net.name if net is not None and net.name else None
             found.append({"cell": child.name, "params": params, "source": source, "magnification": where.mag,
-                          "matrix": [unit_x.x, unit_y.x, unit_x.y, unit_y.y, origin.x, origin.y], "nets": nets})
+                          "matrix": [unit_x.x, unit_y.x, unit_x.y, unit_y.y, origin.x, origin.y], "nets": leads})
         instances.next()
     with open(out, "w") as handle:
         json.dump(found, handle)

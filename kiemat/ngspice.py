@@ -150,7 +150,13 @@ def fresh_folder(deck, corner, folder):
 def run(deck, netlist, includes=(), corner=Corner(), params=None, wanted=(), folder=None):
     """Run a deck on the netlist at a corner, and return its figures. Any sign of a failed run raises."""
     folder = fresh_folder(deck, corner, folder)
-    (folder / "run.sp").write_text(assemble(deck, netlist, includes, corner, params or {}))
+    return execute(assemble(deck, netlist, includes, corner, params or {}), folder, corner.temp, wanted)
+
+
+def execute(text, folder, temp, wanted=()):
+    """Run a whole deck as run.sp in folder at temp (C), and return its figures. Any sign of a failed run raises."""
+    folder = Path(folder)
+    (folder / "run.sp").write_text(text)
     spiceinit(folder)
 
     env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), SPICE_USERINIT_DIR=str(folder))
@@ -170,8 +176,8 @@ def run(deck, netlist, includes=(), corner=Corner(), params=None, wanted=(), fol
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if not temperatures:
         raise SimulationError(f"the deck ran no analysis; {where}")
-    if any(abs(value - corner.temp) > 0.01 for value in temperatures):
-        raise SimulationError(f"the deck ran at {sorted(temperatures)} C, not {corner.temp:g} C; {where}")
+    if any(abs(value - temp) > 0.01 for value in temperatures):
+        raise SimulationError(f"the deck ran at {sorted(temperatures)} C, not {temp:g} C; {where}")
 
     every = figures(log)
     if missing := [name for name in wanted if name.lower() not in every]:

@@ -27,7 +27,7 @@ WANTED = {
 T0 = 290.0
 Z0 = 50.0
 BAND = np.linspace(2.40e9, 2.48e9, 17)
-SWEEP = 1e8 * 10 ** (np.arange(251) / 90)
+SWEEP = 1e8 * 10 ** (np.arange(235) / 90)
 
 
 @pytest.fixture(autouse=True)
@@ -190,6 +190,24 @@ def test_stability_factor_both_ways(changes, k_least):
     expected = twoport_figures(**changes)
     assert np.argmin(expected["k"]) == k_least % len(SWEEP)
     check_twoport(bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(**changes)), expected)
+
+
+@pytest.mark.parametrize("changes, mu_least", [
+    (dict(lf=30e-9, gm=0.02), 0),
+    (dict(cf=20e-15), -1),
+])
+def test_mu_both_ways(changes, mu_least):
+    expected = twoport_figures(**changes)
+    assert np.argmin(expected["mu"]) == mu_least % len(SWEEP)
+    check_twoport(bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(**changes)), expected)
+
+
+@pytest.mark.parametrize("gm, stable", [(0.16420, True), (0.16549, False)])
+def test_mu_at_limit(gm, stable):
+    # with 20 fF of feedback, mu reaches 1.005 and 0.995 at 39.8 GHz for these transconductances
+    figures = bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(cf=20e-15, gm=gm))
+    assert figures["mu_min"] == pytest.approx(twoport_figures(cf=20e-15, gm=gm)["mu"].min(), rel=1e-4)
+    assert (figures["mu_min"] >= 1.0) == stable
 
 
 def reflection_resistance(db):

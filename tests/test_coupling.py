@@ -1,6 +1,5 @@
-"""Mutual coupling of the placed spirals: filament model, layout reading and the coupled sp bench."""
+"""Mutual coupling of the placed spirals: filament model, layout reading and the K lines."""
 
-import importlib.util
 import json
 import math
 import os
@@ -13,7 +12,7 @@ import numpy as np
 import pytest
 from scipy.special import ellipe, ellipk
 
-from kiemat import coupling, ngspice
+from kiemat import coupling
 from kiemat.coupling import CouplingError
 from kiemat.spiral import MU0, Spiral
 
@@ -35,11 +34,6 @@ PLAN = [
     {"w": 8, "s": 2.1, "d": 180, "nr_r": 4, "x": 426.51, "y": 266.73, "rotation": 0,
      "nets": {"LA": "VCC", "LB": "out"}},
 ]
-
-
-spec = importlib.util.spec_from_file_location("coupled", ROOT / "benches" / "coupled.py")
-coupled = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(coupled)
 
 
 def circle(radius, sides=256, z=0.0, centre=(0.0, 0.0)):
@@ -228,6 +222,18 @@ def test_block_pairs_are_named_oriented_and_computed(normal):
     assert pairs[("XLP", "XLE")].first.nets == ("base1", "vb1")
 
 
+def test_placed_pair_against_the_dipole_hand_calculation(normal):
+    # Two coplanar spirals as magnetic dipoles: M = -mu0 m1 m2 / (4 pi D^3), m the sum of the turn areas and D
+    # the distance of the centres. So close, the dipole term alone reads 20 to 40% low, which still tells a
+    # factor of 2 or a swapped sign.
+    pair = normal[("XLE", "XLC")]
+    moments = [sum(area(loop) for loop in placed.loops) * 1e-12 for placed in (pair.first, pair.second)]
+    centres = [np.mean(np.concatenate(placed.loops), axis=0) for placed in (pair.first, pair.second)]
+    distance = np.linalg.norm(centres[0] - centres[1]) * 1e-6
+    dipole = -MU0 * moments[0] * moments[1] / (4 * math.pi * distance ** 3)
+    assert 1.0 < pair.mutual / dipole < 1.6
+
+
 def test_lead_order_sets_the_sign(drawn, block, normal):
     # Le with its labels swapped: the netlist's p (e1) now sits on LB, so its current runs counter-clockwise.
     _, netlist = block
@@ -340,7 +346,7 @@ def test_garbled_netlist_fails(block, tmp_path):
         coupling.coupling_from_gds(gds, "lna", garbled)
 
 
-# coupled sp bench
+# K lines
 
 def test_k_lines_name_the_flattened_series_inductors(normal):
     lines = coupling.k_lines(list(normal.values()), "xdut")
@@ -373,118 +379,3 @@ def test_ngspice_takes_the_dot_at_p(tmp_path):
     total = LE.inductance() + LC.inductance()
     assert measured("2 0", "aiding") == pytest.approx(total + 2 * mutual, rel=1e-3, abs=0)
     assert measured("0 2", "opposing") == pytest.approx(total - 2 * mutual, rel=1e-3, abs=0)
-
-
-def test_coupled_deck_puts_k_lines_ahead_of_control(tmp_path):
-    text = coupled.coupled_deck(ROOT / "benches" / "sp.sp", ["kcouple_a l.xdut.xa.l1 l.xdut.xb.l1 -1e-2"])
-    lines = text.split("\n")
-    assert lines.index("kcouple_a l.xdut.xa.l1 l.xdut.xb.l1 -1e-2") < lines.index(".control")
-    assert lines[0] == (ROOT / "benches" / "sp.sp").read_text().split("\n")[0]
-
-
-def test_block_instance_is_found_once():
-    assert coupled.block_instance((ROOT / "benches" / "sp.sp").read_text()) == "xdut"
-    with pytest.raises(coupled.BenchError):
-        coupled.block_instance("title\nxone a b c d lna\nxtwo a b c d lna\n")
-    with pytest.raises(coupled.BenchError):
-        coupled.block_instance("title\nr1 a b 1k\n")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_picks_greatest_s11_and_least_s21_in_either_order(order):
-    corners = [("a", {"s11_max_db": -12.0, "s21_min_db": 13.5, "s22_max_db": -9.0}),
-               ("b", {"s11_max_db": -10.5, "s21_min_db": 12.1, "s22_max_db": -11.0})][::order]
-    assert coupled.worst(dict(corners)) == {"s11_max_db": -10.5, "s21_min_db": 12.1, "s22_max_db": -9.0}
-
-
-def test_worst_fails_on_a_missing_figure_or_no_corner():
-    with pytest.raises(coupled.BenchError):
-        coupled.worst({"a": {"s11_max_db": -12.0, "s21_min_db": 13.0, "s22_max_db": -9.0},
-                       "b": {"s11_max_db": -12.0, "s22_max_db": -9.0}})
-    with pytest.raises(coupled.BenchError):
-        coupled.worst({})
-
-
-def test_coupled_bench_runs_one_corner(block, tmp_path, capsys):
-    gds, netlist = block
-    empty = tmp_path / "pending"
-    empty.write_text("")
-    code = coupled.main(["--netlist", str(netlist), "--gds", str(gds), "--corner", "fast_0",
-                         "--folder", str(tmp_path / "runs"), "--pending", str(empty)])
-    printed = capsys.readouterr().out.strip().split("\n")
-    row = next(line for line in printed if line.startswith("fast_0:"))
-    before, after = (float(value) for value in re.search(r"s11_max_db (\S+) -> (\S+),", row).groups())
-    assert before != after
-    last = re.fullmatch(r"coupled: s11_max_db = (\S+) s21_min_db = (\S+)",
-                        next(line for line in printed if line.startswith("coupled: s11_max_db")))
-    assert last and float(last[1]) == pytest.approx(after, abs=1e-3)
-    found = {"s11_max_db": float(last[1]), "s21_min_db": float(last[2])}
-    assert code == (1 if coupled.misses(found, coupled.limits()) else 0), printed
-
-
-def test_coupled_bench_fails_when_a_run_fails(block, tmp_path):
-    gds, netlist = block
-    bench = tmp_path / "sp_broken.sp"
-    bench.write_text((ROOT / "benches" / "sp.sp").read_text().replace("\nrun\n", "\nrun\nnosuchcommand\n", 1))
-    code = coupled.main(["--netlist", str(netlist), "--gds", str(gds), "--bench", str(bench),
-                         "--corner", "typ_0", "--folder", str(tmp_path / "runs")])
-    assert code != 0
-
-
-def test_coupled_bench_fails_without_its_inputs(block, tmp_path):
-    gds, netlist = block
-    assert coupled.main(["--netlist", str(tmp_path / "none.spice"), "--gds", str(gds)]) != 0
-    assert coupled.main(["--netlist", str(netlist), "--gds", str(tmp_path / "none.gds")]) != 0
-    assert coupled.main(["--netlist", str(netlist), "--gds", str(gds), "--corner", "nocorner"]) != 0
-
-
-# judged against the binding rows
-
-def test_limits_are_the_binding_sp_rows():
-    bounds = coupled.limits()
-    assert bounds["s11_max_db"] == (None, -10.0)
-    assert bounds["s21_min_db"] == (12.0, None)
-    assert "s22_max_db" not in bounds
-
-
-def test_limits_file_without_the_rows_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "nf_db"\nfigure = "noise.nf_db"\nmax = 3.0\n')
-    with pytest.raises(coupled.BenchError, match="no binding row"):
-        coupled.limits(path)
-
-
-@pytest.mark.parametrize("s11, s21, missed", [
-    (-10.01, 12.01, []),
-    (-9.99, 12.01, ["s11_max_db"]),
-    (-10.01, 11.99, ["s21_min_db"]),
-    (-9.99, 11.99, ["s11_max_db", "s21_min_db"]),
-])
-def test_misses_just_inside_and_just_past(s11, s21, missed):
-    text = coupled.misses({"s11_max_db": s11, "s21_min_db": s21}, coupled.limits())
-    assert sorted(line.split()[0] for line in text) == missed
-
-
-@pytest.mark.parametrize("missed, rows, failed", [
-    ([], set(), []),
-    (["s21_min_db = 11.9000 is under 12.0"], set(), ["s21_min_db = 11.9000 is under 12.0"]),
-    (["s21_min_db = 11.9000 is under 12.0"], {"s21_min_db"}, []),
-    ([], {"s21_min_db"}, ["s21_min_db is listed as open but meets its row; remove kiemat:coupled:s21_min_db"]),
-    (["s11_max_db = -9.9000 is over -10.0"], {"s21_min_db"},
-     ["s11_max_db = -9.9000 is over -10.0",
-      "s21_min_db is listed as open but meets its row; remove kiemat:coupled:s21_min_db"]),
-])
-def test_misses_against_the_open_list(missed, rows, failed):
-    assert coupled.judge(missed, rows) == failed
-
-
-def test_open_list_rows(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text("# open items\nlna:spec:nf_db  3.4 dB\nkiemat:coupled:s21_min_db   8.7 dB at fast_85\n")
-    assert coupled.listed(path) == {"s21_min_db"}
-    for row in ("kiemat:coupled:gain_db  x", "kiemat:coupled:s21_min_db", "kiemat:coupled  x"):
-        path.write_text(row + "\n")
-        with pytest.raises(coupled.BenchError, match="cannot read the row"):
-            coupled.listed(path)
-    with pytest.raises(OSError):
-        coupled.listed(tmp_path / "none")

@@ -1,5 +1,7 @@
 """RF ground returns: resistance from a device terminal to the VSS pin."""
 
+import json
+import math
 import os
 import re
 import subprocess
@@ -7,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from kiemat import returns
+from kiemat import partial, pex, returns
 
 CASES = Path(__file__).resolve().parent / "cases"
 BLOCK = CASES / "returns_block.spice"
@@ -95,3 +97,123 @@ def test_against_ngspice(tmp_path):
         match = re.search(rf"^v\({node.lower()}\) = ([-+0-9.eE]+)", done.stdout, re.MULTILINE)
         assert match, done.stdout
         assert float(match[1]) == pytest.approx(ohm, rel=1e-6)
+
+
+# partial inductance along the drawn path
+
+GROUND = CASES / "returns_ground.json"
+LE_ONLY = [entry for entry in returns.RETURNS if entry[0] == "le"]
+LE_C2 = [entry for entry in returns.RETURNS if entry[0] in ("le", "c2")]
+
+
+def ground(**changes):
+    layout = json.loads(GROUND.read_text())
+    layout.update(changes)
+    return layout
+
+
+def circuit():
+    return pex.read_netlist(BLOCK.read_text(), "case", "lna")
+
+
+def inductance(layout=None, wanted=LE_C2):
+    return returns.return_inductance(layout or ground(), circuit(), "case", "VSS", wanted)
+
+
+def ruehli_bar(length, width, thickness):
+    return partial.MU0 * length * 1e-6 / (2 * math.pi) * (math.log(2 * length / (width + thickness)) + 0.5
+                                                         + 0.2235 * (width + thickness) / length)
+
+
+def test_straight_return_against_a_hand_calculation():
+    names, devices, nodes, matrix, segments = inductance(wanted=LE_ONLY)
+    assert (names, devices, nodes) == (["le"], ["XLE"], ["VSS__1"])
+    (segment,) = segments[0]
+    assert (segment.axis, segment.layer, segment.width) == ("y", "Metal3", 4.0)
+    assert segment.length == pytest.approx(198.0, abs=0.5)
+    # 198 um of 4 um Metal3 by Ruehli's bar formula: 0.2 uH/m x 198 um x (ln(396/4.49) + 0.5 + 0.005) = 197.3 pH
+    assert matrix[0][0] == pytest.approx(197.3e-12, rel=5e-3)
+    assert matrix[0][0] == pytest.approx(ruehli_bar(segment.length, 4.0, 0.49), rel=2e-3)
+
+
+@pytest.mark.parametrize("wanted", [LE_C2, LE_C2[::-1]])
+def test_two_returns_share_the_trunk_in_either_order(wanted):
+    names, _, _, matrix, segments = inductance(wanted=wanted)
+    le, c2 = names.index("le"), names.index("c2")
+    shared = [segment for segment in segments[le] if any(segment is other for other in segments[c2])]
+    assert shared and shared[-1] is segments[le][-1]
+    # the trunk from the branch at y = 100 um down to the pin at y = 1 um
+    assert sum(segment.length for segment in shared) == pytest.approx(99.0, abs=1.0)
+    assert matrix[le][le] == pytest.approx(inductance(wanted=LE_ONLY)[3][0][0], rel=1e-12)
+    assert matrix[le][c2] == pytest.approx(matrix[c2][le], rel=1e-12)
+    assert 0 < matrix[le][c2] < math.sqrt(matrix[le][le] * matrix[c2][c2])
+    # C2's path: plate centre to the vias near 101.5, 99.5 um (21 + 3 um), the branch (101.5 um), the trunk (99 um)
+    assert sum(segment.length for segment in segments[c2]) == pytest.approx(21 + 3 + 101.5 + 99, abs=2.0)
+
+
+@pytest.mark.parametrize("offset, passes", [(1.9, True), (2.1, False)])
+def test_terminal_distance_at_its_limit(offset, passes):
+    layout = ground()
+    layout["spirals"][0]["ends"]["LB"] = [-2 - offset, 199, 2, "VSS"]
+    if passes:
+        inductance(layout, LE_ONLY)
+    else:
+        with pytest.raises(returns.ReturnError, match="not on the ground net's Metal3"):
+            inductance(layout, LE_ONLY)
+
+
+def broken(name):
+    layout = ground()
+    if name == "no pin":
+        layout["pins"] = []
+    elif name == "two pins":
+        layout["pins"].append([0, 150, 2])
+    elif name == "island":
+        layout["metals"][2][0] = [-2, 0, 2, 150]
+        layout["metals"][2].append([-2, 151, 2, 200])
+    elif name == "cap on another net":
+        layout["capacitors"][0]["net"] = "vcas"
+    elif name == "two caps alike":
+        layout["capacitors"].append(dict(layout["capacitors"][0]))
+    elif name == "spiral lead on another net":
+        layout["spirals"][0]["ends"]["LB"][3] = "e1"
+    elif name == "metals short":
+        layout["metals"] = layout["metals"][:6]
+    elif name == "no metal":
+        layout["metals"] = [[] for _ in range(7)]
+    return layout
+
+
+@pytest.mark.parametrize("name, why", [
+    ("no pin", "0 VSS pins"), ("two pins", "2 VSS pins"), ("island", "XLE is not joined"),
+    ("cap on another net", "XC2 matches 0 terminals"), ("two caps alike", "XC2 matches 2 terminals"),
+    ("spiral lead on another net", "XLE matches 0 terminals"), ("metals short", "6 metals"),
+    ("no metal", "has no metal"),
+])
+def test_broken_layout_fails(name, why):
+    with pytest.raises(returns.ReturnError, match=why):
+        inductance(broken(name))
+
+
+def test_device_missing_or_off_ground_fails():
+    text = BLOCK.read_text()
+    for old, new, why in (("XC2 vcas VSS__5 cap_cmim w=45u l=45u m=1\n", "", "has no XC2"),
+                          ("XC2 vcas VSS__5", "XC2 VSS__5 vcas", "not on VSS"),
+                          ("XC2 vcas VSS__5 cap_cmim w=45u", "XC2 vcas VSS__5 rppd w=45u", "a rppd")):
+        changed = pex.read_netlist(text.replace(old, new), "case", "lna")
+        with pytest.raises(returns.ReturnError, match=why):
+            returns.return_inductance(ground(), changed, "case", "VSS", LE_C2)
+
+
+def test_missing_or_garbled_gds_fails(tmp_path):
+    with pytest.raises(returns.ReturnError, match="does not exist"):
+        returns.read_ground(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02garbled")
+    with pytest.raises(returns.ReturnError, match="reading"):
+        returns.read_ground(garbled)
+
+
+def test_command_with_a_missing_layout_fails(tmp_path, capsys):
+    assert returns.main([str(BLOCK), "--gds", str(tmp_path / "none.gds")]) == 1
+    assert "none.gds does not exist" in capsys.readouterr().err
