@@ -103,25 +103,23 @@ entered here.
        placement the filament model gives k of -0.007 to -0.015, and with those couplings the worst S11 of the
        schematic moves from -13.2 to -8.1 dB (fast_0), past the -10 dB row, while every uncoupled row passes.
      - high
-     - ``kiemat/coupling.py`` computes M between the placed spirals from the GDS, and ``benches/coupled.py``
-       runs the sp bench with top-level K lines at every corner. signoff's extracted netlist can't carry the
-       coupling (ngspice resolves K only at the top level, and signoff renumbers the devices), so the coupled
-       run is the project's own check (it fails CI when a coupled S11 or S21 misses its row and the miss is
-       not listed as ``kiemat:coupled:FIGURE``) and the item
-       stands in ``signoff/pending`` with a 'tool:' reason. The match was retuned with and without the
-       coupling in the loop, and the coupled worst is now S11 -11.17 dB and S21 12.46 dB. The IND markers keep
-       one spacing rule, 20 um, which fits the area row.
-     - ``tests/test_coupling.py``; ``benches/coupled.py`` in ``make test``
+     - ``kiemat/coupling.py`` computes M between the placed spirals from the GDS. signoff's netlist can't hold
+       the coupling (its pex check refuses L and K), so the coupled bench, a bench ``command`` that signoff runs at
+       each corner, adds the K lines (and the return inductance, B3) to signoff's netlist and runs the sp and noise
+       benches; rows of our own judge its figures at the specification's limits. The match was retuned with the
+       coupling in the loop on the schematic. On the RC extraction the coupled S11 meets its row at every corner
+       (worst -10.3 dB at fast_0) and the coupled S21 and NF fail with the uncoupled rows. The IND markers keep
+       one spacing rule, 20 um, which fits the area row. A planted doubling of M is caught (coupled S11 -8.16 dB).
+     - ``tests/test_coupling.py``, ``tests/test_coupled.py``; rows coupled_* and fault mutual_doubled in
+       ``signoff/lna.toml``
    * - S2
      - The stability factor was printed with ideal supplies, to 20 GHz only and with no limit, and VCC had no
        on-chip decoupling. With a 1 nH supply lead and 0.2 nH in the ground the schematic reached K = -0.64
        near 34 GHz, and the lead detuned the tank.
      - high
      - A damped C_dec from VCC to VSS, a base stopper at Q2 and a damping resistor across Lc. The RF benches
-       carry the stated leads (1 nH supply, 0.2 nH ground), the sp bench prints K and abs(Delta) to 60 GHz, and
-       two rows of our own hold K at 1 or more and abs(Delta) at 1 or less on the extracted block at every corner.
-       On the RC extraction K is 0.833 at fast_0, and the k_min row stands in ``signoff/pending``.
-     - rows k_min and delta_max in ``signoff/lna.toml``; sp bench
+       carry the package leads, and the K and abs(Delta) rows gave way to mu rows over the package range (B3).
+     - rows mu_min and coupled_mu_min in ``signoff/lna.toml``; sp bench
    * - S3
      - The spiral loss had no temperature term and no width-dependent current crowding, so wide traces looked
        better than they are and NF passed on too high a Q.
@@ -134,9 +132,8 @@ entered here.
 Review of the first landed block
 --------------------------------
 
-The findings that the work so far answers. B3 to B7 belong to the parts that come next (stability over the
-package range, the repairs to our own checks, the field solver and the area search) and stand in
-``signoff/pending`` through those parts.
+The findings that the work so far answers. B4 to B7 belong to the parts that come next (the repairs to our own
+checks, the field solver and the area search) and stand in ``signoff/pending`` through those parts.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +161,15 @@ package range, the repairs to our own checks, the field solver and the area sear
        to the VSS pin, and Lp's foot reaches C1 through 22.8 ohm, checked by hand from the drawn path (22.2 ohm).
        NF, S21, S11 and K then fail and stand in ``signoff/pending``. Inductance is not extracted.
      - ``tests/test_pex.py``, ``tests/test_returns.py``; ``make returns``
+   * - B3
+     - A 0.5 nH VSS lead gave K 0.62 near 18 GHz at fast_0, and a probed die mu 0.96 near 40 to 77 GHz. K tends
+       to 1 where the block is nearly lossless, so a K row passing by 4e-4 showed no margin.
+     - high
+     - The design document states the package range (VSS lead 0 to 0.5 nH, VCC lead 0 to 1 nH). Two rows hold
+       mu at 1 or more from 0.1 to 40 GHz at every corner and at nine lead combinations, on the extracted netlist
+       and in the coupled bench, which also carries the partial inductance of the four RF returns from their
+       drawn paths. Both fail (least 0.951, and 0.713 with the coupling, at fast_0 with 0 nH VSS and 1 nH VCC)
+       and stand in ``signoff/pending``; a probed die is not the safe case. The design document says why the
+       sweep stops at 40 GHz and where mu sits at 1 only because the block is lossless.
+     - rows mu_min and coupled_mu_min; ``tests/test_benches.py`` (mu against the closed form, at its limit),
+       ``tests/test_partial.py``, ``tests/test_returns.py``

@@ -352,6 +352,30 @@ def top_cell():
     if top is None:
         raise RuntimeError(f"{gds} has no cell {cell}")
     return layout, top
+
+
+def spiral_leads(l2n, metals, layout, child, where, params):
+    """Each lead of a placed spiral as [x, y, metal index, net or None], probed just inside its lead pad."""
+    ends = dict(texts(layout, child, IND_TEXT))
+    lead = 6 if params["nr_r"] == 1 else 5
+    found = {}
+    for end in ("LA", "LB"):
+        if end not in ends:
+            raise RuntimeError(f"{child.name} has no {end} text")
+        point = where * db.DPoint(ends[end].x, ends[end].y - 0.5)
+        net = l2n.probe_net(metals[lead], point)
+        found[end] = [point.x, point.y, lead, net.name if net is not None and net.name else None]
+    return found
+
+
+def write_or_fail(main, what):
+    """Run main, which writes the JSON; any error goes to stderr with a non-zero exit."""
+    try:
+        main()
+    except Exception as error:
+        import sys
+        print(f"{what}: {error}", file=sys.stderr)
+        sys.exit(1)
 '''
 
 READER = NET_BUILDER + r'''
@@ -370,15 +394,7 @@ def main():
             where = instances.dtrans() * instances.inst_dtrans()
             origin = where * db.DPoint(0, 0)
             unit_x, unit_y = where * db.DPoint(1, 0) - origin, where * db.DPoint(0, 1) - origin
-            leads = {}
-            ends = dict(texts(layout, child, IND_TEXT))
-            for end in ("LA", "LB"):
-                if end not in ends:
-                    raise RuntimeError(f"{child.name} has no {end} text")
-                lead = metals[6] if params["nr_r"] == 1 else metals[5]
-                point = where * db.DPoint(ends[end].x, ends[end].y - 0.5)
-                net = l2n.probe_net(lead, point)
-                leads[end] = net.name if net is not None and net.name else None
+            leads = {end: lead[3] for end, lead in spiral_leads(l2n, metals, layout, child, where, params).items()}
             found.append({"cell": child.name, "params": params, "source": source, "magnification": where.mag,
                           "matrix": [unit_x.x, unit_y.x, unit_x.y, unit_y.y, origin.x, origin.y], "nets": leads})
         instances.next()
@@ -386,12 +402,7 @@ def main():
         json.dump(found, handle)
 
 
-try:
-    main()
-except Exception as error:
-    import sys
-    print(f"coupling reader: {error}", file=sys.stderr)
-    sys.exit(1)
+write_or_fail(main, "coupling reader")
 '''
 
 

@@ -327,26 +327,14 @@ def main():
                                         "net": probe(metals[4], plate.center())})
         described = parameters(layout, child)
         if described is not None:
-            ends = dict(texts(layout, child, IND_TEXT))
-            lead = 6 if described[0]["nr_r"] == 1 else 5
-            points = {}
-            for end in ("LA", "LB"):
-                if end not in ends:
-                    raise RuntimeError(f"{child.name} has no {end} text")
-                point = where * db.DPoint(ends[end].x, ends[end].y - 0.5)
-                points[end] = [point.x, point.y, lead, probe(metals[lead], point)]
+            points = spiral_leads(l2n, metals, layout, child, where, described[0])
             found["spirals"].append({"params": described[0], "ends": points})
         instances.next()
     with open(out, "w") as handle:
         json.dump(found, handle)
 
 
-try:
-    main()
-except Exception as error:
-    import sys
-    print(f"return reader: {error}", file=sys.stderr)
-    sys.exit(1)
+write_or_fail(main, "return reader")
 """
 
 

@@ -18,7 +18,8 @@ copies and never change. The design is described in `doc/lna.md`.
 ## Use
 
     make lna      # schematic, layout and own extraction of the block
-    make returns  # resistance of each RF ground return in the extracted wiring
+    make returns  # resistance of each RF ground return, and its partial inductance along the drawn path
+    make coupled  # the coupled bench at every corner (signoff sim signoff/lna.toml coupled)
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
 
 `make setup` (called by both) makes three venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
@@ -36,9 +37,11 @@ ihp-hdl21 7.0.0, `gen/requirements.txt`) and kpex's (Python 3.12 with klayout-pe
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2` |
 
 The own extraction is kpex in RC mode (wiring resistance and capacitance) followed by `kiemat/pex.py`, which
-prints kpex's warnings on every run. `make coupled` runs the sp bench on the extracted block with the mutual
-coupling of the placed spirals, which signoff's netlist can't carry, and fails when S11 or S21 then misses its
-row, unless `signoff/pending` lists that miss as `kiemat:coupled:FIGURE`.
+prints kpex's warnings on every run. signoff's netlist can't hold inductance, so the coupled bench
+(`benches/coupled.py`, a bench `command` of `signoff/lna.toml`) adds the mutual inductance of the placed spirals
+and the partial inductance of the RF ground returns from the GDS to signoff's netlist at each corner, runs the sp
+and noise benches on it, and signoff judges its figures in rows of our own. The stability rows hold mu over the
+package range (VSS lead 0 to 0.5 nH, VCC lead 0 to 1 nH).
 
 `signoff run signoff/lna.toml` judges the block. Only a last line of `SIGNOFF PASS` means the block is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of
@@ -53,8 +56,8 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 | `cells/` | `lna.spice`, the generated schematic |
 | `layout/` | KLayout Python that draws the block |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: extraction post-processing, spiral model, spiral coupling, ngspice runner, return-path resistance, temper scan |
-| `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled sp run, and Q1's operating point for the hand calculation |
+| `kiemat/` | Python: extraction post-processing, spiral model, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
+| `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled bench (spirals' coupling and return inductance), and Q1's operating point for the hand calculation |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |
 | `doc/` | design document and review table |

@@ -10,8 +10,8 @@ the inductor2 spiral, for which the project writes its own model.
 
 This first cut was sized by hand and by short ngspice runs of the schematic at the six corners of the
 specification. The sizing engine of the plan is not built yet. Since the spiral loss makes noise and the extraction
-carries wiring resistance, the extracted block misses the NF, S21 and S11 rows and our own K row (see "Sign-off
-figures"). Those rows stand in `signoff/pending` with their worst figures until the block is sized again with the
+carries wiring resistance, the extracted block misses the NF, S21 and S11 rows, our own stability rows and the
+coupled rows (see "Sign-off figures"). Those rows stand in `signoff/pending` with their worst figures until the block is sized again with the
 area search.
 
 ## Ports
@@ -211,7 +211,8 @@ out, vcas, vb1, ref, m1d, m2d, dec, b2) are ports of its netlist and no pins of 
 the top cell's labels from the GDS and takes the netlist only if the check names exactly those nets and nothing
 else. Every other check problem fails the build, and kpex's warnings are printed on every run. The substrate is
 taken as an ideal ground at the VSS pin, so the resistance of the substrate between the ties is not modelled, and
-the wiring carries no inductance.
+the extracted wiring carries no inductance. The coupled bench adds the partial inductance of the four RF returns
+(see "Coupled bench").
 
 The resistance of each RF return is measured on the extracted wiring by `make returns` (`kiemat/returns.py`,
 1 A into the device terminal with the end node held, solved on the resistor network). `tests/test_returns.py`
@@ -246,15 +247,92 @@ This is 3% under the extraction's 22.8 ohm. Le's return is 108 um of 4 um Metal3
 returns were not checked by hand. The route to C1 is not a detour (445 um against 461 um Manhattan), but 2 um
 lines and single top-via cuts make it about twice C1's reactance at 2.44 GHz, so Lp's cold end is poorly grounded.
 
-## Stability and supply
+## Coupled bench
 
-The RF benches put the supply source behind a 1 nH lead (`lvcc`) and tie the block's VSS to the ports' ground
-through 0.2 nH (`lvss`). These are the lead inductances the block is designed for: a wire-bonded package with
-several ground bonds. A probed die has less. The sp bench prints the least Rollett factor K and the largest
-abs(Delta) from 0.1 to 60 GHz, and two rows of our own in `signoff/lna.toml` (`k_min`, `delta_max`) hold K at 1
-or more and abs(Delta) at 1 or less at every corner on the extracted netlist.
+signoff's netlist can hold no inductor or K line (its pex check refuses them), so the spirals' mutual inductance
+and the inductance of the ground returns come in through a bench `command` (`benches/coupled.py`, run by
+`make coupled-run` in the folder that signoff gives each corner and lead combination). It reads signoff's header
+and netlist, and from the GDS:
+- the mutual inductance of each pair of placed spirals, by the Neumann integral over the drawn turns
+  (`kiemat/coupling.py`), written as top-level K lines between the spirals' series inductors;
+- the partial inductance of each RF return from the device's ground terminal to the VSS pin along its drawn path
+  (`kiemat/returns.py`, `kiemat/partial.py`), written as an inductor between the terminal and its extracted node,
+  with K lines for the mutual terms between the returns.
 
-Three parts of the circuit are there for this:
+It then runs `benches/sp.sp` and `benches/noise.sp` unchanged on that netlist and prints their figures. Rows
+`coupled_nf_db`, `coupled_s21_min_db`, `coupled_s11_max_db` (binding, at the specification's limits),
+`coupled_s22_max_db` (stretch) and `coupled_mu_min` (over the package range) judge them at every corner.
+
+**Return path.** The VSS net's metal and cuts are read from the GDS through KLayout and laid on a 0.5 um grid,
+one plane per metal. The path from each terminal to the pin is the least-cost walk over that metal, where a step
+costs the metal's sheet resistance (SG13G2 Process Specification, 2.13), a bend ten squares more and a change of
+metal where the net has a cut 0.05 ohm. The walk is cut into straight runs at each bend, change of metal and
+junction of two returns, so two returns share the very same runs from their junction to the pin. Each run is a bar
+as wide as the metal across it (the median along the run) and as thick as its metal, at the height of kpex's layer
+stack. Its self term is the filament formula at the geometric mean distance 0.2235 (w + t), which is Ruehli's bar
+formula (A. E. Ruehli, IBM J. Res. Dev. 16, 1972); two parallel runs couple by Grover's formula for parallel
+filaments (Inductance Calculations, Chapter 5), and crossing runs not at all. Via stacks add nothing. The current
+is taken as one filament along the path, so the spreading of the current in a wide plate is not modelled.
+
+`make returns` on a local build of 0d6d3e0 gives:
+
+| return | drawn length | runs | R (extracted) | L | k to Le's | k to C1's | k to C_dec's | k to C2's |
+|---|---|---|---|---|---|---|---|---|
+| Le | 104.5 um | 8 | 2.48 ohm | 74.0 pH | 1 | 0.430 | 0.444 | 0.492 |
+| C1 | 743.0 um | 30 | 26.2 ohm | 650 pH | 0.430 | 1 | 0.978 | 0.438 |
+| C_dec | 621.0 um | 28 | 26.0 ohm | 593 pH | 0.444 | 0.978 | 1 | 0.449 |
+| C2 | 455.5 um | 13 | 10.4 ohm | 439 pH | 0.492 | 0.438 | 0.449 | 1 |
+
+Le's return by hand: 76.5 um of 4 um Metal3 along y (drawn pieces of 28.5 and 46 um, 3.5 um apart) by Ruehli's
+formula, 0.2 nH/mm x 76.5 um x (ln(153/4.49) + 0.5) = 62.1 pH, and the 18 um piece along x, 9.3 pH, together
+71.4 pH against 74.0 pH; the other 10.5 um are short pieces at the lead and the pin. Le is 1.88 nH, so its
+return adds 4%. C1 and C_dec share most of their path, and their returns resonate with the capacitors near 2.7 GHz (C1, 5.4 pF with 650 pH) and 2.3 GHz (C_dec, 7.8 pF with
+593 pH), so above the band both act as inductors. `tests/test_partial.py` holds the formulas against Ruehli's bar
+formula and a numerical Neumann integral, and `tests/test_returns.py` a 198 um straight return against the hand
+value (197.3 pH) and two returns that share a trunk.
+
+**Spiral pairs.** k and M as the coupled bench printed them in the same run (typ_0), and the dipole formula evaluated
+on the drawn turns (a short script, not committed):
+
+| pair | k | M | M of two dipoles | ratio |
+|---|---|---|---|---|
+| Lp, Le | -0.0094 | -30.5 pH | -23.4 pH | 1.30 |
+| Lp, Lc | -0.0150 | -111.8 pH | -80.9 pH | 1.38 |
+| Le, Lc | -0.0068 | -29.1 pH | -23.1 pH | 1.26 |
+
+The dipole column is -mu0 m1 m2 / (4 pi D^3), with m the sum of the turn areas and D the distance
+of the centres (286 to 350 um). At these distances the dipole term alone reads 20 to 40% low, as for two loops
+side by side. A factor of 2 or a swapped sign would show. `tests/test_coupling.py` holds the same ratio for a
+placed pair, and the Neumann integral against Maxwell's formula for coaxial loops.
+
+## Package and stability
+
+The block is meant to work from a probed die to a bonded package: a VSS lead of 0 to 0.5 nH and a VCC lead of 0 to
+1 nH. The RF benches carry them as `lvss` and `lvcc`. The binding rows are judged at the nominal package, 0.2 nH
+in the ground (several ground bonds) and 1 nH in the supply (one bond and the package trace).
+
+Two rows of our own in `signoff/lna.toml` hold the Edwards-Sinsky stability factor mu at 1 or more from 0.1 to
+40 GHz, at every corner and at each of nine lead combinations (`at = {lvss = [0, 0.2, 0.5 nH], lvcc = [0, 0.5,
+1 nH]}`): `mu_min` on the extracted netlist, and `coupled_mu_min` with the spirals' coupling and the return
+inductance. mu of 1 or more is the test for unconditional stability that needs a single figure. Rollett's K also
+needs abs(Delta) under 1, and both tend to 1 where the block is lossless, so a K row can pass on a fourth decimal.
+The sp bench still prints K for this page.
+
+Where mu sits at 1.0001, the least point is the first one, at 0.1 GHz. There Cs (0.82 pF) and Cout (0.29 pF)
+block the ports, abs(S11) is 0.998 and abs(S22) 0.9999, and the block is nearly lossless, so mu tends to 1 from
+above. That is no margin, but no instability either. Every value under 1 in the tables below lies between 2.8
+and 9.8 GHz (runs of the sp bench that also write mu against frequency).
+
+The sweep stops at 40 GHz because the netlists are lumped. At 40 GHz a tenth of the wavelength in the oxide
+(eps_r 4.1) is 370 um, about the length of the bias and ground runs. The two longest returns (621 and 743 um)
+reach a tenth of a wavelength near 20 GHz, so above 20 GHz the coupled figures are an estimate. Q1 and Q2 still
+have gain above 40 GHz (fT 137 GHz at Q1's bias). The review of the first block found mu 0.96 on a probed die
+near 40 to 77 GHz. No row judges that range. A copy of the sp deck swept to 80 GHz (`sp dec 90 0.1G 80G`, run
+through `signoff sim` on the local build of 0d6d3e0, not committed) reads mu of 1.058 or more from 40 to 79 GHz
+with the VSS lead at 0 and the VCC lead at 0 or 1 nH, at all six corners, with and without the coupling. As a
+lumped estimate above 20 GHz it is no sign-off figure.
+
+Three parts of the circuit are there for stability:
 - C_dec (7.8 pF) with R_dec in series decouples VCC on chip, so Lc's RF current does not return through the
   supply lead. Without it the 1 nH lead adds to Lc and detunes the tank. R_dec damps the resonance of the lead
   with C_dec near 1.8 GHz. It is 25.0 ohm at typ and 27 C (23.0 to 26.7 ohm over res_bcs to res_wcs and 0 to
@@ -262,12 +340,34 @@ Three parts of the circuit are there for this:
   about 16 ohm and the rest the heads.
 - R_b2 in series with Q2's base. With only C2 at the cascode base, the ground lead made K fall below 0 near
   34 GHz.
-- R_L across Lc. Without it |S22| reaches 0.96 near 6 GHz and K falls to 0.92 at the fast corner.
+- R_L across Lc. Without it abs(S22) reaches 0.96 near 6 GHz and K falls to 0.92 at the fast corner.
 
-The least mu is near 1 and abs(Delta) reaches 0.999 at the low end of the sweep, where both DC blocks reflect
-nearly all power. That is a lossless limit, not a gain, so the rows sit on K and abs(Delta). On the RC extraction
-K falls to 0.833 at fast_0, which fails our own k_min row and stands in `signoff/pending`. On the capacitance-only
-extraction it was 1.0004 at the same corner.
+They are not enough over the package range. Made by `signoff run signoff/lna.toml` on a local build of 0d6d3e0
+(`build/signoff/lna/spec/values.csv`), the least mu at each lead combination:
+
+| lvss, lvcc | mu_min typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 | coupled_mu_min typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0, 0 (probed die) | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
+| 0, 0.5 nH | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 |
+| 0, 1 nH | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9510 | 1.0001 | 0.9573 | 1.0001 | 1.0001 | 1.0001 | 0.7131 | 1.0001 |
+| 0.2 nH, 0 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9972 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9984 | 1.0001 |
+| 0.2 nH, 0.5 nH | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9973 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9988 | 1.0001 |
+| 0.2 nH, 1 nH (nominal) | 1.0001 | 1.0001 | 1.0001 | 1.0001 | 0.9773 | 1.0001 | 0.9777 | 1.0001 | 1.0001 | 1.0001 | 0.7364 | 1.0001 |
+| 0.5 nH, 0 | 0.9783 | 0.9842 | 0.9865 | 0.9938 | 0.9702 | 0.9753 | 0.9834 | 0.9887 | 0.9911 | 0.9977 | 0.9749 | 0.9801 |
+| 0.5 nH, 0.5 nH | 0.9837 | 0.9884 | 0.9903 | 0.9966 | 0.9778 | 0.9814 | 0.9870 | 0.9918 | 0.9940 | 1.0000 | 0.9791 | 0.9841 |
+| 0.5 nH, 1 nH (bonded, worst leads) | 0.9859 | 0.9911 | 0.9925 | 0.9993 | 0.9807 | 0.9846 | 0.9899 | 0.9946 | 0.9969 | 1.0001 | 0.7590 | 0.9869 |
+
+Two mechanisms show. The 0.5 nH VSS lead takes mu under 1 at every corner between 5 and 9.8 GHz, ; the grounds of
+Le, C1, C2 and C_dec all ride on that lead. The 1 nH VCC lead takes it under 1 near 2.8 to
+3.1 GHz, at fast_0 on the extracted netlist and at typ_0 and fast_0 with the coupling. There the coupling of Lc to
+Lp (k -0.015, M -112 pH) is the cause: at fast_0 with lvss 0 and lvcc 1 nH, the coupled run reads 0.713, 0.985
+without the spirals' K lines, and 0.700 with the spirals' K lines but without the return inductors (the run's
+deck with those lines taken out, through `kiemat.ngspice`).
+
+A probed die is therefore not the safe case. With the ground lead at 0 the block is stable only while the supply
+also comes in through a low inductance. A probe needle or a long supply bond of 1 nH at fast_0 gives the lowest
+mu of the whole range (0.951, and 0.713 with the coupling), and the probed die with 0 nH at both leads detunes
+the input match (S11 up to -7.3 dB at slow_85, table below). Both rows stand in `signoff/pending`.
 
 ## Schematic figures
 
@@ -284,15 +384,15 @@ row was run again with the noisy spiral loss. The schematic alone misses it at e
 | s11_max_db | -10 max | -14.7 | -15.7 | -11.7 | -11.6 | -14.4 | -18.7 |
 | s22_max_db | -10 max (stretch) | -4.8 | -5.5 | -8.2 | -9.5 | -2.9 | -3.3 |
 | nf_db | 3.0 max | 2.11 | 3.19 | 2.24 | 3.35 | 2.10 | 3.20 |
-| k_min | 1 min (own row) | 1.20 | 1.26 | 1.26 | 1.27 | 1.12 | 1.22 |
+| k_min (printed, no row) | | 1.20 | 1.26 | 1.26 | 1.27 | 1.12 | 1.22 |
 | mos_vmax_v | | 0.52 | 0.52 | 0.55 | 0.55 | 0.49 | 0.50 |
 
 ## Sign-off figures
 
-Made by `signoff run signoff/lna.toml` in `.ci/run` on a clean clone of 4168a55 with HOME empty
-(`build/signoff/lna/spec/values.csv`), on the project's own RC extraction. DRC, LVS and pex pass. The spec rows
-below that fail, our k_min row and the five fault entries that they disarm stand in `signoff/pending`, so the last
-line is SIGNOFF OPEN.
+Made by `signoff run signoff/lna.toml` on a local build of 0d6d3e0 (`build/signoff/lna/spec/values.csv`), on the
+project's own RC extraction at the nominal package (0.2 nH VSS lead, 1 nH VCC lead). DRC, LVS and pex pass. The
+rows below that fail and the fault entries that they disarm stand in `signoff/pending`. The binding rows and the
+supply and VCE rows read the same as in the clean-clone run of 4168a55.
 
 | row | limit | typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
 |---|---|---|---|---|---|---|---|
@@ -302,14 +402,41 @@ line is SIGNOFF OPEN.
 | idd_ma | 2.0 max | 1.51 | 1.59 | 1.33 | 1.36 | 1.70 | 1.81 |
 | vce_max_v at 1.65 V | 1.4 max | 1.15 | 1.09 | 1.16 | 1.11 | 1.15 | 1.07 |
 | s22_max_db (stretch) | -10 max | -6.9 | -9.2 | -11.2 | -15.9 | -3.1 | -4.3 |
-| k_min (own row) | 1 min | 1.007 | 1.009 | 1.008 | 1.010 | 0.833 | 1.008 |
-| delta_max (own row) | 1 max | 0.998 | 0.998 | 0.998 | 0.998 | 0.999 | 0.998 |
+| coupled_nf_db (own row) | 3.0 max | 4.73 | 6.19 | 4.78 | 6.29 | 4.81 | 6.25 |
+| coupled_s21_min_db (own row) | 12 min | 11.94 | 9.57 | 12.19 | 9.41 | 10.37 | 8.54 |
+| coupled_s11_max_db (own row) | -10 max | -19.0 | -16.9 | -13.8 | -11.5 | -10.3 | -11.8 |
+| coupled_s22_max_db (own stretch row) | -10 max | -4.7 | -7.2 | -9.3 | -15.5 | -2.1 | -3.4 |
 
-The core area is 326,004 um2 (limit 350,000 um2). The gain spread over 30 mismatch samples at typ_0 is 0.55 dB,
-over the 0.5 dB stretch limit. The IIP3 stretch row has no bench yet. The binding rows that fail are NF at every
-corner (worst 6.38 dB at slow_85, 3.38 dB over), S21 at four corners (worst 9.06 dB at fast_85), S11 at slow_85
-(-9.64 dB) and K at fast_0. The supply current (1.81 mA at fast_85, 0.19 mA under the row) and the largest VCE
+The mu rows are under "Package and stability". The core area is 326,004 um2 (limit 350,000 um2). The gain spread
+over 30 mismatch samples at typ_0 is 0.55 dB, over the 0.5 dB stretch limit. The IIP3 stretch row has no bench
+yet. The binding rows that fail are NF at every corner (worst 6.38 dB at slow_85, 3.38 dB over), S21 at four
+corners (worst 9.06 dB at fast_85) and S11 at slow_85 (-9.64 dB). With the coupling and the return inductance NF
+drops by 0.1 dB, S21 falls 0.4 to 0.8 dB at typ_0, fast_0 and fast_85, and S11 meets its row at every corner
+(worst -10.3 dB at fast_0). The supply current (1.81 mA at fast_85, 0.19 mA under the row) and the largest VCE
 (1.16 V at slow_0) meet their rows.
+
+The binding rows at the two ends of the package range, made by `signoff sim signoff/lna.toml BENCH --at
+lvss=0,0.5n --at lvcc=0,1n` on the same build (`build/signoff/lna.sim.BENCH/spec/values.csv`):
+
+| row | leads (VSS, VCC) | typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
+|---|---|---|---|---|---|---|---|
+| nf_db | 0, 0 (probed die) | 4.90 | 6.36 | 4.92 | 6.43 | 5.01 | 6.44 |
+| nf_db | 0.5 nH, 1 nH | 4.80 | 6.25 | 4.84 | 6.33 | 4.90 | 6.33 |
+| s21_min_db | 0, 0 | 11.41 | 9.08 | 11.18 | 8.67 | 10.74 | 8.67 |
+| s21_min_db | 0.5 nH, 1 nH | 11.87 | 9.43 | 11.79 | 9.11 | 10.67 | 8.64 |
+| s11_max_db | 0, 0 | -10.4 | -8.7 | -8.4 | -7.3 | -14.6 | -10.9 |
+| s11_max_db | 0.5 nH, 1 nH | -15.0 | -13.0 | -10.3 | -9.5 | -16.9 | -15.4 |
+| coupled_nf_db | 0, 0 | 4.79 | 6.26 | 4.83 | 6.34 | 4.89 | 6.33 |
+| coupled_nf_db | 0.5 nH, 1 nH | 4.71 | 6.17 | 4.76 | 6.26 | 4.80 | 6.23 |
+| coupled_s21_min_db | 0, 0 | 11.48 | 9.10 | 11.49 | 8.84 | 10.47 | 8.45 |
+| coupled_s21_min_db | 0.5 nH, 1 nH | 11.49 | 9.20 | 11.81 | 9.11 | 9.91 | 8.14 |
+| coupled_s11_max_db | 0, 0 | -13.9 | -10.4 | -10.0 | -8.4 | -15.4 | -12.1 |
+| coupled_s11_max_db | 0.5 nH, 1 nH | -21.4 | -16.8 | -12.6 | -11.1 | -12.1 | -13.1 |
+
+The same runs at the two mixed ends: with 0 nH VSS and 1 nH VCC the coupled S11 reaches -9.2 dB at fast_0, and
+with 0.5 nH VSS and no VCC lead the coupled S21 falls to 7.61 dB at fast_85. The input match was centred with the
+supply lead in place. On the extracted netlist with 0 nH VSS, taking the 1 nH VCC lead away raises S11 by 2.1 to
+8.2 dB at five corners and lowers it by 2.3 dB at fast_0.
 
 The capacitance-only extraction with noiseless spirals read NF 1.20 to 2.25 dB, S21 12.43 dB and S11 -11.65 dB
 at worst. Two changes made the figures honest, and the NF study below, run on the same extracted netlist with
@@ -329,16 +456,16 @@ foot and C1 and the 26.2 ohm of C1's return then add about 2.6 dB, because they 
 at the input. Their share of S21 has both signs, since they also damp and detune the input match. A redesign with
 a sized layout is needed, with Lp's cold end and C1 grounded by wide TopMetal straps and via arrays.
 
-With the mutual coupling of the placed spirals (`make coupled`, k of -0.007 to -0.015 from the filament model of
-`kiemat/coupling.py`) the worst S11 is -10.29 dB (fast_0) and the worst S21 8.74 dB (fast_85). signoff itself does
-not see the coupling, so `make coupled` runs in CI. It fails on a miss unless `signoff/pending` holds it as
-`kiemat:coupled:FIGURE`, and also fails when a listed figure meets its row.
-
 ## Faults
 
 Each fault was first run on the schematic: the patch applied to a copy, `make netlist`, and the benches run with
 `python -m kiemat.ngspice` at the six corners. signoff's fault check then plants it in a copy of the project,
 rebuilds, and runs the row it names on the extracted netlist.
+
+The two bench faults patch the coupled bench's own code and are judged on the coupled S11 row, the one coupled row
+that passes. The doubled return inductance moves the coupled S21 and mu rows, which fail without it, and leaves
+S11 inside its row, so that entry stands in `signoff/pending`. `tests/test_partial.py` catches the same change
+against Ruehli's bar formula.
 
 A fault entry can catch only a row that passes without it. On the RC extraction the S11, S21 and NF rows fail on
 the unfaulted block, so signoff judges the five spec entries as unable to catch anything, and each stands in
@@ -353,6 +480,8 @@ noiseless spirals, before that change.
 | Cex deleted | `tests/faults/cex_deleted.patch` | `spec:s11_max_db` | row fails unfaulted; listed | caught: -6.43 dB at slow_0 |
 | Q1 with 5 emitters | `tests/faults/q1_half_emitters.patch` | `spec:s21_min_db` | row fails unfaulted; listed | caught: 9.66 dB at slow_85 |
 | the same | the same | `spec:nf_db` | row fails unfaulted; listed | caught: 3.13 dB at slow_85 |
+| spiral coupling twice its value (mu0/(2 pi) in the Neumann sum) | `tests/faults/mutual_doubled.patch` | `spec:coupled_s11_max_db` | caught: -8.16 dB at fast_0 | (new) |
+| return inductance twice its value (mu0/(2 pi) in the filament formula) | `tests/faults/return_doubled.patch` | `spec:coupled_s11_max_db` | survived: worst -10.08 dB at fast_0; listed | (new) |
 
 On the first schematic sizing, Le doubled sent S11 to -8.5 dB at fast_0. The match was then retuned on the
 capacitance-only extraction (Cs, Cex and Cout moved, the tank trim removed), and the doubled Le then kept S11
