@@ -33,6 +33,22 @@ METAL_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5
 UNPINNED = re.compile(r"the netlist has ports without pins? in the schematic: "
                       r"(?P<names>.+?)(?: and (?P<more>\d+) more)?")
 
+# Every kpex warning must be one of these, so that a new complaint stops the build until it is
+# understood. Each is matched against the whole text of the warning.
+EXPECTED_WARNINGS = [re.compile(pattern, re.S) for pattern in (
+    # kpex gets the schematic copy only to name the devices and order the ports; postprocess checks each device
+    r"--schematic supplies matched device names and port order for 2\.5D output\. .*",
+    # the machine's KLayout is older than kpex recommends; the probe and plate tests hold what it extracts
+    r"KLayout executable [\w.]+ does not satisfy >= ?[\w.]+ \(KLAYOUT_03013_FIXES\): .*",
+    # the RC pass reuses the LVS database of the CC pass
+    r"Cache hit: Reusing cached LVSDB",
+    # kpex keeps its own device names where its deck and the schematic differ; named_by_nets renames them
+    r"Schematic device names retained from layout: .*",
+    # the CC pass only warns of the labelled nets with no pin; the RC pass fails on them and unpinned_ports judges them
+    r"The extracted netlist is inconsistent with the LVS netlist:\n  - the netlist has ports without pins? "
+    r"in the schematic: [^\n]+",
+)]
+
 # body or substrate terminal of each kit model, by position
 BODY = {"npn13g2": 3, "rppd": 2, "rhigh": 2, "rsil": 2, "inductor2": 2,
         "sg13_lv_nmos": 3, "sg13_hv_nmos": 3}
@@ -40,6 +56,13 @@ BODY = {"npn13g2": 3, "rppd": 2, "rhigh": 2, "rsil": 2, "inductor2": 2,
 # terminals that the deck may report either way round
 SWAPPABLE = {"rppd": (0, 1), "rhigh": (0, 1), "rsil": (0, 1),
              "sg13_lv_nmos": (0, 2), "sg13_hv_nmos": (0, 2)}
+
+# the only devices that kpex may split into parts NAME_0, NAME_1, ...
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# Fingers may differ in these, as an outer finger has a source or drain of its own. They are
+# dropped from the written netlist unless the schematic sets them.
+FINGER_AREAS = {"as", "ad", "ps", "pd"}
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -206,14 +229,56 @@ def find_param(instance, key):
     return None
 
 
-def number_param(instance, key, source):
-    text = find_param(instance, key)
+def param_number(instance, key, source):
+    """The number of a parameter, None where the instance lacks it."""
+    text = find_param(instance, key.lower())
     if text is None:
-        raise PexError(f"{source}: {instance.name} has no {key}")
+        return None
     try:
         return spice_number(text)
-    except ValueError as error:
-        raise PexError(f"{source}: {instance.name} {key}: {error}") from None
+    except ValueError:
+        raise PexError(f"{source}, line {instance.line}: {instance.name} {key}={text} is not a number") from None
+
+
+def same_model(one, other):
+    def canonical(model):
+        return SPIRAL if model.lower() == KPEX_SPIRAL else model.lower()
+    return canonical(one) == canonical(other)
+
+
+def merged_fingers(partner, parts, source):
+    """The one width of the MOS fingers of partner, which must agree in every other parameter."""
+    if partner.model.lower() not in MOS:
+        names = ", ".join(part.name for part in parts)
+        raise PexError(f"{source}, line {parts[-1].line}: {partner.name} ({partner.model}) is in {len(parts)} parts "
+                       f"({names}), and only MOS fingers are merged")
+    set_by_schematic = {key.lower() for key in partner.params}
+    keys = {key.lower() for part in parts for key in part.params}
+    keys -= {"w"} | (FINGER_AREAS - set_by_schematic)
+    first = parts[0]
+    for key in sorted(keys):
+        reference = param_number(first, key, source)
+        for part in parts[1:]:
+            value = param_number(part, key, source)
+            if reference is None or value is None:
+                lacking, having = (first, part) if reference is None else (part, first)
+                raise PexError(f"{source}, line {lacking.line}: the finger {lacking.name} of {partner.name} has no "
+                               f"{key}, which {having.name} has")
+            if not math.isclose(value, reference, rel_tol=1e-9):
+                raise PexError(f"{source}, line {part.line}: the finger {part.name} of {partner.name} has "
+                               f"{key}={find_param(part, key)} and {first.name} {key}={find_param(first, key)}")
+    widths = [param_number(part, "w", source) for part in parts]
+    if None in widths:
+        lacking = parts[widths.index(None)]
+        raise PexError(f"{source}, line {lacking.line}: the finger {lacking.name} of {partner.name} has no w")
+    return sum(widths)
+
+
+def number_param(instance, key, source):
+    value = param_number(instance, key, source)
+    if value is None:
+        raise PexError(f"{source}: {instance.name} has no {key}")
+    return value
 
 
 # schematic copy for kpex
@@ -239,9 +304,10 @@ def kpex_schematic(schematic, ground, substrate=SUBSTRATE, ties=()):
 
 # kpex run
 
-def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC"):
+def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC", heard=None):
     """kpex's netlist, its warnings, and the problems of its own netlist check. The check fails the run
-    after the netlist is written, so a failed run with check problems alone still gives a netlist."""
+    after the netlist is written, so a failed run with check problems alone still gives a netlist.
+    The warnings also go to heard as (mode, text), before any failure."""
     result = run_dir / "result.json"
     result.unlink(missing_ok=True)
     command = [str(kpex), "extract", *KPEX_OPTIONS, "--mode", mode, "--gds", str(gds),
@@ -254,6 +320,9 @@ def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC"):
         report = json.loads(result.read_text()) if result.is_file() else {}
     except ValueError:
         raise PexError(f"cannot read kpex's result file {result}; see {log}") from None
+    warnings = report.get("warnings", [])
+    if heard is not None:
+        heard.extend((mode, text) for text in warnings)
     errors = report.get("errors", [])
     problems = report.get("check_problems", [])
     checked_only = bool(problems) and all("inconsistent with the LVS netlist" in error for error in errors)
@@ -264,11 +333,19 @@ def run_kpex(kpex, gds, schematic_copy, cell, run_dir, log, mode="RC"):
                 if entry.get("kind") == "netlist" and entry.get("format", "spice") == "spice"]
     if not netlists or not netlists[0].is_file():
         raise PexError(f"kpex wrote no SPICE netlist; see {log}")
-    return netlists[0], report.get("warnings", []), problems
+    return netlists[0], warnings, problems
 
 
-def extract(kpex, gds, schematic, run_dir, ground):
-    """kpex in RC mode, after a capacitance-only pass that finds the tie cells."""
+def check_warnings(warnings, mode, log):
+    for text in warnings:
+        if not any(pattern.fullmatch(text) for pattern in EXPECTED_WARNINGS):
+            raise PexError(f"kpex's {mode} pass warned: {text}; this warning is not on kiemat.pex's list of "
+                           f"expected ones; see {log}")
+
+
+def extract(kpex, gds, schematic, run_dir, ground, heard, notes):
+    """kpex in RC mode, after a capacitance-only pass that finds the tie cells. kpex's warnings go to
+    heard and what kiemat.pex did in kpex's place to notes, as they come, so that a failure keeps them."""
     if not (Path(kpex).is_file() and os.access(kpex, os.X_OK)) and not shutil.which(str(kpex)):
         raise PexError(f"kpex not found at {kpex}")
     if not Path(gds).is_file():
@@ -282,7 +359,9 @@ def extract(kpex, gds, schematic, run_dir, ground):
     # exactly, so the copy for the RC pass must hold every tie too.
     copy = run_dir / f"{schematic.name}_kpex.spice"
     copy.write_text(kpex_schematic(schematic, ground))
-    path, _, _ = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_ties.log", mode="CC")
+    log = run_dir / "kpex_ties.log"
+    path, warnings, _ = run_kpex(kpex, gds, copy, schematic.name, run_dir, log, mode="CC", heard=heard)
+    check_warnings(warnings, "CC", log)
     first = read_netlist(path.read_text(), path, schematic.name)
     if missing_devices(schematic, first):
         ties = [instance for instance in first.instances if instance.model.lower() in TIES]
@@ -290,13 +369,14 @@ def extract(kpex, gds, schematic, run_dir, ground):
         substrate = SUBSTRATE if SUBSTRATE in nets else ground
         copy.write_text(kpex_schematic(schematic, ground, substrate, ties))
 
-    path, warnings, problems = run_kpex(kpex, gds, copy, schematic.name, run_dir, run_dir / "kpex_rc.log")
+    log = run_dir / "kpex_rc.log"
+    path, warnings, problems = run_kpex(kpex, gds, copy, schematic.name, run_dir, log, heard=heard)
+    check_warnings(warnings, "RC", log)
     found = read_netlist(path.read_text(), path, schematic.name)
-    notes = []
     if missing_devices(schematic, found):
         found = named_by_nets(schematic, found, ground)
         notes.append("kpex kept its own device names; kiemat.pex named the devices by their labelled nets")
-    return found, path, warnings, problems, notes
+    return found, path, problems
 
 
 def unpinned_ports(problems, found, schematic, labelled):
@@ -662,8 +742,16 @@ def postprocess(schematic, found, ground="VSS", spiral_model=None, source="kpex 
         key = instance.name.lower()
         if key not in wanted:
             key = re.sub(r"_\d+$", "", key)
+            if key in wanted and wanted[key].model.lower() not in MOS:
+                raise PexError(f"{source}, line {instance.line}: {instance.name} is a part of {wanted[key].name} "
+                               f"({wanted[key].model}), and only MOS fingers are merged")
         if key not in wanted:
             raise PexError(f"{source}: {instance.name} ({instance.model}) is in the layout but not in the schematic")
+        if not same_model(instance.model, wanted[key].model):
+            raise PexError(f"{source}, line {instance.line}: {instance.name} is a {instance.model} in the layout "
+                           f"and {wanted[key].name} a {wanted[key].model} in the schematic")
+        for param in instance.params:
+            param_number(instance, param, source)
         drawn.setdefault(key, []).append(instance)
 
     lines, kept = [], set(schematic.ports)
@@ -672,23 +760,20 @@ def postprocess(schematic, found, ground="VSS", spiral_model=None, source="kpex 
         first = parts[0]
         nodes = [name(node) for node in first.nodes]
         kept.update(nodes)
+        width = merged_fingers(partner, parts, source) if len(parts) > 1 else None
         params = {}
         for param, text in partner.params.items():
-            value = find_param(first, param.lower())
-            if value is None:
+            target = param_number(partner, param, "the schematic")
+            number = param_number(first, param, source)
+            if number is None:
                 params[param] = text
                 continue
-            try:
-                number = spice_number(value)
-                if len(parts) > 1 and param.lower() == "w":
-                    number = sum(spice_number(find_param(part, "w")) for part in parts)
-                params[param] = spice_text(number)
-                target = spice_number(text)
-                if target and abs(number / target - 1) > SIZE_TOLERANCE:
-                    warnings.append(f"{partner.name} {param} is {params[param]} in the layout "
-                                    f"and {text} in the schematic")
-            except (ValueError, TypeError):
-                params[param] = value
+            if width is not None and param.lower() == "w":
+                number = width
+            params[param] = spice_text(number)
+            if target and abs(number / target - 1) > SIZE_TOLERANCE:
+                warnings.append(f"{partner.name} {param} is {params[param]} in the layout "
+                                f"and {text} in the schematic")
         if key in models:
             params["s"] = find_param(partner, "s")
             params["shunt"] = "0"
@@ -748,7 +833,14 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
-    kpex_warnings, notes = [], []
+    heard, notes = [], []
+
+    def tell():
+        for mode, line in heard:
+            print(f"kiemat.pex: kpex warned in the {mode} pass: " + line.replace("\n", "\n    "), file=sys.stderr)
+        for line in notes:
+            print(f"kiemat.pex: note: {line}", file=sys.stderr)
+
     try:
         path = Path(args.schematic)
         if not path.is_file():
@@ -756,8 +848,7 @@ def main(argv=None):
         schematic = read_netlist(path.read_text(), path, args.cell)
         sized = sized_spirals(args.sized) if args.sized else None
         run_dir = Path(args.run_dir or Path("build") / "pex" / schematic.name)
-        found, netlist, kpex_warnings, problems, notes = extract(args.kpex, args.gds, schematic, run_dir,
-                                                                 args.ground)
+        found, netlist, problems = extract(args.kpex, args.gds, schematic, run_dir, args.ground, heard, notes)
         labelled = layout_labels(args.gds, schematic.name) if problems else []
         probed = unpinned_ports(problems, found, schematic, labelled)
         header = (f"* Generated by kiemat.pex from the kpex 2.5D RC extraction of {args.gds} "
@@ -765,15 +856,11 @@ def main(argv=None):
         text, warnings, farads = postprocess(schematic, found, args.ground, source=str(netlist),
                                              sized=sized, header=header)
     except PexError as error:
+        tell()
         print(f"kiemat.pex: {error}", file=sys.stderr)
-        for line in kpex_warnings:
-            print(f"kiemat.pex: kpex warned: {line}", file=sys.stderr)
         return 1
 
-    for line in kpex_warnings:
-        print(f"kiemat.pex: kpex warned: {line}", file=sys.stderr)
-    for line in notes:
-        print(f"kiemat.pex: note: {line}", file=sys.stderr)
+    tell()
     if probed:
         print(f"kiemat.pex: kpex's check found {len(probed)} ports with no pin in the schematic, which are "
               f"the nets the layout labels for the benches: {', '.join(probed)}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Own extraction: kpex netlists into the netlist that signoff simulates."""
 
+import json
 import os
 import re
 import shutil
@@ -38,6 +39,11 @@ class Refusing(StandIn):
     @classmethod
     def from_deck(cls, w, s, d_deck, nr_r):
         raise ValueError(f"d_deck = {d_deck:g} um matches no drawable inductor2")
+
+
+def close_to(expected, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which would pass any capacitance under 1 pF."""
+    return pytest.approx(expected, rel=rel, abs=0)
 
 
 def schematic(name="pex_probe.spice", text=None):
@@ -93,10 +99,10 @@ def test_substrate_is_tied_to_vss():
     assert found["XL1"][3] == "VSS"
     assert found["XR1"][:4] == ["XR1", "b1", "VCC", "VSS"]
     wiring = {tuple(words[1:3]): value(words) for name, words in found.items() if name.startswith("Cpex")}
-    assert wiring[("VSS", "b1")] == pytest.approx(5e-15)
-    assert wiring[("RFOUT", "e1")] == pytest.approx(0.5e-15)
+    assert wiring[("VSS", "b1")] == close_to(5e-15)
+    assert wiring[("RFOUT", "e1")] == close_to(0.5e-15)
     # the island $I9 sits between e1 (2 fF) and the substrate (3 fF)
-    assert wiring[("VSS", "e1")] == pytest.approx(1.2e-15)
+    assert wiring[("VSS", "e1")] == close_to(1.2e-15)
     assert len(wiring) == 3
 
 
@@ -106,13 +112,13 @@ def test_spiral_branch_from_the_model():
     # the deck's d with the schematic's s, which the deck reports a few nm short
     assert StandIn.calls == [(8.0, 2.1, 75.332, 2)]
     found = elements(text)
-    assert found["Cox_L1_p"][1:3] == ["e1", "L1_sub_p"] and value(found["Cox_L1_p"]) == pytest.approx(1e-14)
-    assert found["Cox_L1_m"][1:3] == ["VSS", "L1_sub_m"] and value(found["Cox_L1_m"]) == pytest.approx(1e-14)
+    assert found["Cox_L1_p"][1:3] == ["e1", "L1_sub_p"] and value(found["Cox_L1_p"]) == close_to(1e-14)
+    assert found["Cox_L1_m"][1:3] == ["VSS", "L1_sub_m"] and value(found["Cox_L1_m"]) == close_to(1e-14)
     for side in "pm":
         assert found[f"Rsub_L1_{side}"][1:3] == [f"L1_sub_{side}", "VSS"]
-        assert value(found[f"Rsub_L1_{side}"]) == pytest.approx(1e3)
+        assert value(found[f"Rsub_L1_{side}"]) == close_to(1e3)
         assert found[f"Csub_L1_{side}"][1:3] == [f"L1_sub_{side}", "VSS"]
-        assert value(found[f"Csub_L1_{side}"]) == pytest.approx(5e-15)
+        assert value(found[f"Csub_L1_{side}"]) == close_to(5e-15)
 
 
 def test_oxide_capacitance_against_hand_figure():
@@ -124,12 +130,12 @@ def test_oxide_capacitance_against_hand_figure():
     # TopMetal1 2.0 and TopVia2 2.8, so 11.225 um.
     eps0, eps_ox, width = 8.854e-12, 4.1, 8e-6
     cox = eps0 * eps_ox * (width * 619.1e-6 / 11.225e-6 + width * 115.6e-6 / 6.425e-6)
-    assert cox == pytest.approx(21.24e-15, rel=0.01)
+    assert cox == close_to(21.24e-15, rel=0.01)
 
     text, _, _ = run(kpex_output(FIXTURES / "pex_probe_kpex_named.spice"))
     found = elements(text)
     for side in "pm":
-        assert value(found[f"Cox_L1_{side}"]) == pytest.approx(cox / 2, rel=0.03)
+        assert value(found[f"Cox_L1_{side}"]) == close_to(cox / 2, rel=0.03)
 
 
 def test_fingers_are_one_instance():
@@ -139,6 +145,99 @@ def test_fingers_are_one_instance():
     assert found["XM1"] == "XM1 IN IN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 m=1".split()
     assert found["XM2"] == "XM2 OUT IN VSS VSS sg13_lv_nmos w=1.9u l=1u ng=1 m=1".split()
     assert warnings == ["XM2 w is 1.9u in the layout and 2u in the schematic"]
+
+
+def mirror_output(replace=()):
+    return kpex_output(CASES / "pex_kpex_mirror.spice", replace)
+
+
+FINGER = "XM1_1 VSS IN IN sub! sg13_lv_nmos w=2e-06 l=1e-06 as=1e-12 ad=1e-12 ps=3e-06 pd=3e-06"
+
+
+@pytest.mark.parametrize("finger", [
+    "XM1_1 VSS IN IN sub! sg13_lv_nmos w=2e-06 l=1.0e-06 as=1e-12 ad=1e-12 ps=3e-06 pd=3e-06",
+    "XM1_1 VSS IN IN sub! sg13_lv_nmos w=2e-06 l=1u as=1e-12 ad=1e-12 ps=3e-06 pd=3e-06",
+    # an outer finger has its own source or drain
+    "XM1_1 VSS IN IN sub! sg13_lv_nmos w=2e-06 l=1e-06 as=2e-12 ad=1e-12 ps=5e-06 pd=3e-06",
+])
+def test_fingers_equal_but_for_width_and_areas_are_merged(finger):
+    text, _, _ = run(mirror_output([(FINGER, finger)]), schematic("pex_mirror.spice"))
+    assert elements(text)["XM1"] == "XM1 IN IN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 m=1".split()
+
+
+def test_three_fingers_sum_their_widths():
+    found = mirror_output([(FINGER, FINGER + "\n" + FINGER.replace("XM1_1", "XM1_2").replace("w=2e-06", "w=1e-06"))])
+    assert elements(run(found, schematic("pex_mirror.spice"))[0])["XM1"][6] == "w=5u"
+
+
+@pytest.mark.parametrize("finger, why", [
+    (FINGER.replace("l=1e-06", "l=1.000001e-06"),
+     "line 5: the finger XM1_1 of XM1 has l=1.000001e-06 and XM1_0 l=1e-06"),
+    (FINGER.replace("l=1e-06", "l=2e-06"), "line 5: the finger XM1_1 of XM1 has l=2e-06 and XM1_0 l=1e-06"),
+    (FINGER + " ng=2", "line 4: the finger XM1_0 of XM1 has no ng, which XM1_1 has"),
+    (FINGER.replace(" w=2e-06", ""), "line 5: the finger XM1_1 of XM1 has no w"),
+    (FINGER.replace("l=1e-06", "l=1e-06q"), "line 5: XM1_1 l=1e-06q is not a number"),
+    (FINGER.replace("sg13_lv_nmos", "sg13_hv_nmos"), "line 5: XM1_1 is a sg13_hv_nmos in the layout"),
+])
+def test_fingers_that_differ_fail(finger, why):
+    with pytest.raises(pex.PexError, match=re.escape(why)):
+        run(mirror_output([(FINGER, finger)]), schematic("pex_mirror.spice"))
+
+
+def test_schematic_area_must_agree_between_fingers():
+    wanted = schematic(text=(CASES / "pex_mirror.spice").read_text().replace("ng=2 m=1", "ng=2 m=1 as=1p"))
+    with pytest.raises(pex.PexError, match="the finger XM1_1 of XM1 has as=2e-12 and XM1_0 as=1e-12"):
+        run(mirror_output([(FINGER, FINGER.replace("as=1e-12", "as=2e-12"))]), wanted)
+
+
+@pytest.mark.parametrize("part, why", [
+    # a second part of an HBT, a MIM with another l or the same, the same name twice
+    ("XQ1_1 RFOUT \\$6 LA sub! npn13G2 le=9e-07 we=7e-08 Nx=1 m=1", "XQ1_1 is a part of XQ1 (npn13G2)"),
+    ("XC1_1 RFIN \\$6 cap_cmim w=1e-05 l=2e-05 m=1", "XC1_1 is a part of XC1 (cap_cmim)"),
+    ("XC1_1 RFIN \\$6 cap_cmim w=1e-05 l=1e-05 m=1", "XC1_1 is a part of XC1 (cap_cmim)"),
+    ("XC1 RFIN \\$6 cap_cmim w=1e-05 l=1e-05 m=1", "XC1 (cap_cmim) is in 2 parts (XC1, XC1)"),
+])
+def test_parts_of_other_devices_fail(part, why):
+    found = kpex_output(CASES / "pex_kpex_ok.spice", [("Cext_1", part + "\nCext_1")])
+    with pytest.raises(pex.PexError, match=re.escape(f"line 8: {why}")):
+        run(found)
+
+
+def test_renamed_part_alone_fails():
+    found = kpex_output(CASES / "pex_kpex_ok.spice", [("XR1 ", "XR1_0 ")])
+    with pytest.raises(pex.PexError, match="line 5: XR1_0 is a part of XR1 .rppd., and only MOS fingers are merged"):
+        run(found)
+
+
+def test_device_of_another_model_fails():
+    found = kpex_output(CASES / "pex_kpex_ok.spice", [("XR1 \\$6 VCC sub! rppd", "XR1 \\$6 VCC sub! rhigh")])
+    with pytest.raises(pex.PexError, match="line 5: XR1 is a rhigh in the layout and XR1 a rppd in the schematic"):
+        run(found)
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ("XC1 RFIN \\$6 cap_cmim w=1e-05", "XC1 RFIN \\$6 cap_cmim w=1e-05q", "line 4: XC1 w=1e-05q is not a number"),
+    ("Nx=1", "Nx=ten", "line 6: XQ1 Nx=ten is not a number"),
+    ("l=1e-05 m=1", "l=1e-05 m=", "line 4: cannot read the parameter 'm=' of XC1"),
+    # parameters that the schematic does not set are read too
+    ("le=9e-07", "le=9e-07x", "line 6: XQ1 le=9e-07x is not a number"),
+    ("ps=0", "ps=zero", "line 5: XR1 ps=zero is not a number"),
+])
+def test_garbled_parameter_fails(old, new, why):
+    with pytest.raises(pex.PexError, match=re.escape(why)):
+        run(kpex_output(CASES / "pex_kpex_ok.spice", [(old, new)]))
+
+
+def test_parameters_in_other_spellings_are_numbers():
+    found = kpex_output(CASES / "pex_kpex_ok.spice", [("cap_cmim w=1e-05", "cap_cmim w=10u"), ("Nx=1", "Nx=1.0")])
+    found_lines = elements(run(found)[0])
+    assert found_lines["XC1"][4] == "w=10u" and found_lines["XQ1"][6] == "Nx=1"
+
+
+def test_garbled_schematic_parameter_fails():
+    wanted = schematic(text=(CASES / "pex_probe.spice").read_text().replace("l=5u", "l=5uu"))
+    with pytest.raises(pex.PexError, match=re.escape("the schematic, line 6: XR1 l=5uu is not a number")):
+        run(kpex_output(CASES / "pex_kpex_ok.spice"), wanted)
 
 
 @pytest.mark.parametrize("d_deck, accepted", [("7.6010e-05", True), ("7.6161e-05", False),
@@ -240,9 +339,13 @@ def run_main(tmp_path, kpex, mode="two_pass", gds=None):
         del os.environ["FAKE_KPEX_MODE"]
 
 
+def calls(tmp_path):
+    return (tmp_path / "run" / "calls.txt").read_text().split("----\n")[:-1]
+
+
 def test_second_pass_adds_the_ties(tmp_path, capsys):
     assert run_main(tmp_path, fake_kpex(tmp_path)) == 0
-    copies = (tmp_path / "run" / "calls.txt").read_text().split("----\n")[:-1]
+    copies = calls(tmp_path)
     assert len(copies) == 2
     assert "ptap1" not in copies[0]
     assert "Xkiemat_tie1 VSS sub! ptap1" in copies[1]
@@ -250,11 +353,100 @@ def test_second_pass_adds_the_ties(tmp_path, capsys):
     assert "XL1 e1 VSS VSS inductor2" in (tmp_path / "probe.spice").read_text()
 
 
+def test_every_kpex_warning_is_printed(tmp_path, capsys):
+    assert run_main(tmp_path, fake_kpex(tmp_path)) == 0
+    told = capsys.readouterr().err.splitlines()
+    heard = [line.split("pass: ", 1)[1][:32] for line in told if "kpex warned" in line]
+    assert heard == ["--schematic supplies matched dev", "KLayout executable 0.30.8 does n",
+                     "Schematic device names retained ", "--schematic supplies matched dev",
+                     "KLayout executable 0.30.8 does n", "Cache hit: Reusing cached LVSDB"]
+    assert told[2].startswith("kiemat.pex: kpex warned in the CC pass: Schematic device names retained")
+    assert told[5] == "kiemat.pex: kpex warned in the RC pass: Cache hit: Reusing cached LVSDB"
+    assert not any("note" in line for line in told)
+
+
+def test_devices_named_by_nets_are_told(tmp_path, capsys):
+    assert run_main(tmp_path, fake_kpex(tmp_path), "labelled") == 0
+    told = capsys.readouterr().err
+    assert "kpex warned in the RC pass: Schematic device names retained from layout" in told
+    assert "note: kpex kept its own device names; kiemat.pex named the devices by their labelled nets" in told
+    assert "XL1 e1 VSS VSS inductor2" in (tmp_path / "probe.spice").read_text()
+
+
+def test_unlabelled_devices_fail_and_are_told(tmp_path, capsys):
+    # kpex's first-pass netlist of the probe cell: b1 and e1 carry no label, so no device is named
+    assert run_main(tmp_path, fake_kpex(tmp_path), "unnamed") == 1
+    told = capsys.readouterr().err
+    assert "kpex warned in the RC pass: Schematic device names retained from layout" in told
+    assert "note: kpex kept its own device names; kiemat.pex named the devices by their labelled nets" in told
+    assert "lacks the devices XQ1 XL1 XC1 XR1 of the schematic" in told
+    assert not (tmp_path / "probe.spice").exists()
+
+
+def test_unnamed_fixture_is_named_once_labelled():
+    found = kpex_output(FIXTURES / "pex_probe_kpex_unnamed.spice",
+                        [(".SUBCKT probe RFIN RFOUT VCC VSS sub!", ".SUBCKT probe RFIN RFOUT VCC VSS b1 e1 sub!"),
+                         ("\\$6", "b1"), ("LA", "e1")])
+    named = pex.named_by_nets(schematic(), found, "VSS")
+    assert sorted(instance.name for instance in named.instances) == ["X$1", "XC1", "XL1", "XQ1", "XR1"]
+    assert elements(run(named)[0])["XQ1"] == "XQ1 RFOUT b1 e1 VSS npn13G2 Nx=1".split()
+
+
+@pytest.mark.parametrize("mode", ["CC", "RC"])
+def test_unexpected_kpex_warning_fails(tmp_path, capsys, monkeypatch, mode):
+    stray = "The layout has no shapes on the exclusion markers, so the extraction leaves nothing out of them"
+    monkeypatch.setenv(f"FAKE_KPEX_WARN_{mode}", json.dumps([stray]))
+    assert run_main(tmp_path, fake_kpex(tmp_path)) == 1
+    told = capsys.readouterr().err
+    assert f"kpex warned in the {mode} pass: {stray}" in told
+    assert f"kpex's {mode} pass warned: {stray}; this warning is not on kiemat.pex's list" in told
+    assert len(calls(tmp_path)) == (1 if mode == "CC" else 2)
+    assert not (tmp_path / "probe.spice").exists()
+
+
+def test_first_pass_may_warn_of_labelled_nets(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_KPEX_WARN_CC", json.dumps([
+        "The extracted netlist is inconsistent with the LVS netlist:\n"
+        "  - the netlist has ports without pin in the schematic: b2, base1, dec and 8 more"]))
+    assert run_main(tmp_path, fake_kpex(tmp_path)) == 0
+    assert "kpex warned in the CC pass: The extracted netlist is inconsistent with the LVS netlist:\n" \
+           "      - the netlist has ports" in capsys.readouterr().err
+
+
+KLAYOUT_WARNING = ("KLayout executable 0.30.8 does not satisfy >= 0.30.13 (KLAYOUT_03013_FIXES): 0.30.13 fixes "
+                   "slow terminal lookup, neighborhood-visitor memory leaks and resistance-extraction crashes. "
+                   "Upgrading is recommended")
+INCONSISTENT = "The extracted netlist is inconsistent with the LVS netlist:\n  - "
+
+
+@pytest.mark.parametrize("warning, expected", [
+    (KLAYOUT_WARNING, True),
+    (KLAYOUT_WARNING.replace("KLAYOUT_03013_FIXES", "KLAYOUT_RESISTANCE_FIXES"), False),
+    ("KLayout Python module 0.30.8 does not satisfy >= 0.30.13 (KLAYOUT_03013_FIXES): ...", False),
+    ("Cache hit: Reusing cached LVSDB", True),
+    ("Cache hit: Reusing cached LVSDB of another cell", False),
+    ("Schematic device names retained from layout: output names would collide: xc1", True),
+    ("Schematic device names retained", False),
+    (INCONSISTENT + "the netlist has ports without pin in the schematic: b1", True),
+    (INCONSISTENT + "the netlist has ports without pin in the schematic: b1\n  - the schematic has 2 rppd, "
+                    "the netlist 1", False),
+    (INCONSISTENT + "the schematic has pins without port in the netlist: M1P", False),
+    ("Nothing drives these nets, as they have no device terminal and no port: LA (2 fF)", False),
+    ("", False),
+])
+def test_expected_warnings(warning, expected):
+    if expected:
+        pex.check_warnings([warning], "RC", "kpex_rc.log")
+    else:
+        with pytest.raises(pex.PexError, match="this warning is not on kiemat.pex's list of expected ones"):
+            pex.check_warnings(["Cache hit: Reusing cached LVSDB", warning], "RC", "kpex_rc.log")
+
+
 def test_checked_netlist_with_labelled_ports_is_taken(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(pex, "layout_labels", lambda gds, cell: ["RFIN", "RFOUT", "VCC", "VSS", "b1"])
     assert run_main(tmp_path, fake_kpex(tmp_path), "checked") == 0
     err = capsys.readouterr().err
-    assert "kpex warned: tool version warning" in err
+    assert f"kpex warned in the RC pass: {KLAYOUT_WARNING}" in err
     assert "1 ports with no pin in the schematic, which are the nets the layout labels for the benches: b1" in err
     assert (tmp_path / "probe.spice").is_file()
 
@@ -281,7 +473,9 @@ def test_missing_kpex_fails(tmp_path, capsys):
 
 def test_failing_kpex_fails(tmp_path, capsys):
     assert run_main(tmp_path, fake_kpex(tmp_path), "fail") == 1
-    assert "kpex exited with status 2 (Can't read GDS file (LVS input))" in capsys.readouterr().err
+    told = capsys.readouterr().err
+    assert "kpex exited with status 2 (Can't read GDS file (LVS input))" in told
+    assert f"kpex warned in the CC pass: {KLAYOUT_WARNING}" in told
     assert not (tmp_path / "probe.spice").exists()
 
 
@@ -298,9 +492,9 @@ def test_missing_layout_fails(tmp_path, capsys):
 
 
 def test_numbers():
-    assert pex.spice_number("0.147979f") == pytest.approx(0.147979e-15)
-    assert pex.spice_number("7.5332e-05") == pytest.approx(75.332e-6)
-    assert pex.spice_number("2Meg") == pytest.approx(2e6)
+    assert pex.spice_number("0.147979f") == close_to(0.147979e-15)
+    assert pex.spice_number("7.5332e-05") == close_to(75.332e-6)
+    assert pex.spice_number("2Meg") == close_to(2e6)
     assert [pex.spice_text(x) for x in (7.5332e-05, 1e-05, 10, 0, 7652.9, 1.2e-15)] == \
         ["75.332u", "10u", "10", "0", "7.6529k", "1.2f"]
     with pytest.raises(ValueError):
@@ -329,10 +523,10 @@ def test_branch_matches_the_model_in_ngspice(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     printed = dict(re.findall(r"^(v[ri]\(p\d\)) = ([-+0-9.eE]+)", result.stdout, re.MULTILINE))
     assert len(branch) == 6 and len(printed) == 6, result.stdout
-    assert float(printed["vr(p2)"]) == pytest.approx(float(printed["vr(p1)"]), rel=1e-4)
-    assert float(printed["vi(p2)"]) == pytest.approx(float(printed["vi(p1)"]), rel=1e-4)
+    assert float(printed["vr(p2)"]) == close_to(float(printed["vr(p1)"]), rel=1e-4)
+    assert float(printed["vi(p2)"]) == close_to(float(printed["vi(p1)"]), rel=1e-4)
     # shunt=0 alone moves the real part by about 0.2%, so the comparison above can see a lost branch
-    assert float(printed["vr(p3)"]) != pytest.approx(float(printed["vr(p1)"]), rel=1e-3)
+    assert float(printed["vr(p3)"]) != close_to(float(printed["vr(p1)"]), rel=1e-3)
 
 
 def test_kpex_on_the_probe_cell(tmp_path):
@@ -357,6 +551,51 @@ def test_kpex_on_the_probe_cell(tmp_path):
     assert {"RFIN", "RFOUT", "VCC", "VSS"} <= set(pex.layout_labels(tmp_path / "probe.gds", "probe"))
     with pytest.raises(pex.PexError, match="has no cell nocell"):
         pex.layout_labels(tmp_path / "probe.gds", "nocell")
+
+
+def test_plate_capacitance_against_hand_figure(tmp_path):
+    # kpex's nominal ihp-sg13g2 stack: field oxide 0.40 um at eps_r 3.95 up to GatPoly, then oxide at
+    # 4.1 with Metal1 from 1.04 um (0.42 um thick) and Metal5 from 5.09 um (0.49 um thick).
+    # Area term eps0 / (0.40 um / 3.95 + (h - 0.40 um) / 4.1): Metal1 34.40 aF/um2, Metal5 7.111 aF/um2.
+    # We take the fringe of each plate edge as half the edge term of Sakurai and Tamaru's formula for a
+    # line above a plane ("Simple formulas for two- and three-dimensional capacitances"), so
+    # 1.40 eps (t/h)^0.222 at eps_r 4.1, which is 41.55 aF/um for Metal1 and 30.23 aF/um for Metal5.
+    # Metal1 100 um x 100 um: 344.0 fF + 400 um x 41.55 aF/um = 360.6 fF
+    # Metal5 200 um x 200 um: 284.4 fF + 800 um x 30.23 aF/um = 308.6 fF
+    eps0 = 8.854187817e-12
+
+    def hand(height, thickness, side):
+        area = eps0 / (0.40e-6 / 3.95 + (height - 0.40e-6) / 4.1) * side ** 2
+        fringe = 1.40 * eps0 * 4.1 * (thickness / height) ** 0.222 * 4 * side
+        return area + fringe
+
+    metal1, metal5 = hand(1.04e-6, 0.42e-6, 100e-6), hand(5.09e-6, 0.49e-6, 200e-6)
+    assert (metal1, metal5) == (close_to(360.6e-15, rel=1e-3), close_to(308.6e-15, rel=1e-3))
+
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    assert KPEX.is_file(), f"no kpex at {KPEX}; make setup builds it"
+    env = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    subprocess.run([klayout, "-zz", "-rd", f"out={tmp_path / 'plate.gds'}", "-r", str(CASES / "pex_plate_layout.py")],
+                   check=True, env=env, timeout=300)
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    path, _, problems = pex.run_kpex(KPEX, tmp_path / "plate.gds", CASES / "pex_plate.spice", "plate", run_dir,
+                                     run_dir / "kpex.log")
+    assert problems == []
+    found = pex.read_netlist(path.read_text(), path, "plate")
+    text, _, _ = pex.postprocess(pex.Circuit("plate", ["M1P", "M5P", "sub!"]), found, "sub!")
+    wiring = {}
+    for name, words in elements(text).items():
+        if name.startswith("Cpex"):
+            pair = tuple(sorted(nets(words)[1:3]))
+            wiring[pair] = wiring.get(pair, 0.0) + value(words)
+    assert set(wiring) == {("M1P", "sub!"), ("M5P", "sub!")}
+    assert wiring[("M1P", "sub!")] == close_to(metal1, rel=0.15)
+    assert wiring[("M5P", "sub!")] == close_to(metal5, rel=0.15)
+    # half of either would be far outside
+    assert wiring[("M1P", "sub!")] / 2 != close_to(metal1, rel=0.15)
+    assert wiring[("M5P", "sub!")] / 2 != close_to(metal5, rel=0.15)
 
 
 # devices named by their labelled nets, where kpex kept its own names

@@ -1,0 +1,3 @@
+* two plates over the substrate, for kpex
+.subckt plate M1P M5P
+.ends plate
