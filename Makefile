@@ -6,6 +6,7 @@ PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
 PYTHON := $(VENVS)/tool/bin/python
 HDL_PYTHON := $(VENVS)/hdl21/bin/python
 KPEX := $(VENVS)/kpex/bin/kpex
+FIELD_PYTHON := $(VENVS)/field/bin/python
 KLAYOUT ?= klayout
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
@@ -13,12 +14,12 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: field-study lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
 # venvs
-setup: $(VENVS)/tool/.done $(VENVS)/hdl21/.done $(VENVS)/kpex/.done
+setup: $(VENVS)/tool/.done $(VENVS)/hdl21/.done $(VENVS)/kpex/.done $(VENVS)/field/.done
 
 $(VENVS)/tool/.done: requirements.txt
 	$(PY311) -m venv $(VENVS)/tool
@@ -30,15 +31,24 @@ $(VENVS)/hdl21/.done: gen/requirements.txt
 	$(VENVS)/hdl21/bin/pip install -q -r gen/requirements.txt
 	touch $@
 
+$(VENVS)/field/.done: requirements-field.txt
+	$(PY311) -m venv $(VENVS)/field
+	$(VENVS)/field/bin/pip install -q -r requirements-field.txt
+	touch $@
+
 $(VENVS)/kpex/.done: requirements-pex.txt
 	$(PY312) -m venv $(VENVS)/kpex
 	$(VENVS)/kpex/bin/pip install -q -r requirements-pex.txt
 	touch $@
 
 # schematic
-netlist: cells/lna.spice
+# cells/lna.spice has no rule of its own. A fresh clone leaves it older than its sources, so make
+# would rewrite it before signoff's rebuilt check compares it with build/netlist/lna.spice.
+netlist: build/netlist/lna.spice
+	cmp -s $< cells/lna.spice || cp $< cells/lna.spice
 
-cells/lna.spice: design/lna.sized.toml gen/lna.py kiemat/spiral.py
+build/netlist/lna.spice: design/lna.sized.toml gen/lna.py kiemat/spiral.py
+	mkdir -p build/netlist
 	$(HDL_PYTHON) gen/lna.py design/lna.sized.toml -o $@
 
 # the same netlist through the Jinja2 template, where Hdl21 is not at hand
@@ -78,10 +88,15 @@ coupled-run:
 signoff:
 	signoff run signoff/lna.toml
 
+# field solve of the spirals' metal against the model, a study outside CI (tens of minutes, several GB)
+field-study: $(VENVS)/field/.done
+	OMP_NUM_THREADS=2 PYTHONPATH=$(CURDIR) $(FIELD_PYTHON) -m kiemat.field study --folder build/field -o doc/spiral_field.csv
+	OMP_NUM_THREADS=2 PYTHONPATH=$(CURDIR) $(FIELD_PYTHON) -m kiemat.field study --voxels --folder build/field -o doc/spiral_field_voxels.csv
+
 pytest:
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) -m pytest -q tests
 
-test: setup netlist gds extract returns pytest signoff
+test: setup build/netlist/lna.spice gds extract returns pytest signoff
 
 clean:
 	rm -rf build

@@ -22,13 +22,25 @@ RHO_SUB = 0.5              # ohm m, RSBLK (50 ohm cm)
 OX_BELOW_TM1 = (400e-9 * 4.1 / 3.95 + 620e-9 + 420e-9 + 4 * 540e-9 + 4 * 490e-9 + 850e-9)
 OX_BELOW_TM2 = OX_BELOW_TM1 + 2000e-9 + 2800e-9
 
-# current sheet, octagon (Mohan et al., Table II)
-C1, C2, C3, C4 = 1.07, 2.29, 0.0, 0.19
+# Inductance: each turn is a ring of the octagon's area, self term with the GMD of its section (Ruehli's
+# 0.2235 (w + t)), and every pair coupled by Maxwell's formula for coaxial circles. K and E are the polynomials
+# of Abramowitz and Stegun, Handbook of Mathematical Functions, 17.3.34 and 17.3.36 (error under 2e-8).
+RING_SCALE = math.sqrt(2 * math.tan(math.pi / 8) / math.pi)
+GMD_RECTANGLE = 0.2235
+K_POLY = (1.38629436112, 0.09666344259, 0.03590092383, 0.03742563713, 0.01451196212)
+K_LOG = (0.5, 0.12498593597, 0.06880248576, 0.03328355346, 0.00441787012)
+E_POLY = (1.0, 0.44325141463, 0.06260601220, 0.04757383546, 0.01736506451)
+E_LOG = (0.0, 0.24998368310, 0.09200180037, 0.04069697526, 0.00526449639)
+MOST_TURNS = 9
 
-# current crowding, Kuhn and Ibrahim: R = R_dc (1 + CROWDING (f / f_crit)^2). The skin factor of Yue
-# and Wong and this factor both estimate how much of the cross-section still carries current, so
-# the larger of the two is taken; their product counts the same loss twice.
-CROWDING = 0.1
+# Loss of the turns at frequency f: R_dc (skin + crowding). The skin term is the field of the trace's own
+# current entering from both faces (Dowell's layer formula at half the thickness). The crowding term is the
+# eddy loss from the field of the other turns: CROWDING turn_field(n) x^2 / (1 + ROLLOFF x^1.5), x = f / f_crit
+# with Kuhn and Ibrahim's f_crit, and turn_field(n) the mean square over the turns of the sum of 1 / (j - k), the
+# field of parallel conductors at a pitch. CROWDING and ROLLOFF are fitted to the field solve of six spirals
+# (design document, Spiral model); the roll-off gives the square root of f of a current confined to the edges.
+CROWDING = 0.0314
+ROLLOFF = 0.1697
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854187817e-12
@@ -65,8 +77,8 @@ def _turns(value):
     number = _number("nr_r", value)
     if number != int(number):
         raise ValueError(f"nr_r = {value!r} must be a whole number of turns")
-    if number < 1:
-        raise ValueError(f"nr_r = {value!r} must be 1 or more")
+    if not 1 <= number <= MOST_TURNS:
+        raise ValueError(f"nr_r = {value!r} must be 1 to {MOST_TURNS}, the turns that models/inductor2.lib writes out")
     return int(number)
 
 
@@ -165,26 +177,61 @@ def pcell_d(w, s, d_deck, nr_r):
     return best[1]
 
 
+def _polynomial(coefficients, x):
+    return sum(coefficient * x ** power for power, coefficient in enumerate(coefficients))
+
+
+def elliptic(m1):
+    """Complete elliptic integrals K and E of parameter m = 1 - m1, for 0 < m1 <= 1."""
+    if not 0.0 < m1 <= 1.0:
+        raise ValueError(f"m1 = {m1!r} is outside (0, 1]")
+    log = math.log(1.0 / m1)
+    return (_polynomial(K_POLY, m1) + _polynomial(K_LOG, m1) * log,
+            _polynomial(E_POLY, m1) + _polynomial(E_LOG, m1) * log)
+
+
+def ring_self(radius, width, thickness):
+    """Self inductance in H of a circular ring of rectangular section, all in m."""
+    return MU0 * radius * (math.log(8 * radius / (GMD_RECTANGLE * (width + thickness))) - 2)
+
+
+def ring_mutual(one, other):
+    """Mutual inductance in H of two coaxial coplanar circles of radii one and other (m), Maxwell's formula."""
+    if one <= 0 or other <= 0 or one == other:
+        raise ValueError(f"rings of radius {one!r} and {other!r} m")
+    k = 2 * math.sqrt(one * other) / (one + other)
+    first, second = elliptic(((one - other) / (one + other)) ** 2)
+    return MU0 * math.sqrt(one * other) * ((2 / k - k) * first - 2 / k * second)
+
+
 def _skin_factor(resistivity, thickness, freq_hz):
-    # Yue and Wong: current confined to one skin depth from the surface
+    # both faces of a trace of this thickness, each carrying half the current: Dowell's layer formula
     if freq_hz <= 0.0:
         return 1.0
     depth = math.sqrt(resistivity / (math.pi * MU0 * freq_hz))
-    return thickness / (depth * (1.0 - math.exp(-thickness / depth)))
+    x = thickness / (2 * depth)
+    return x * (math.sinh(2 * x) + math.sin(2 * x)) / (math.cosh(2 * x) - math.cos(2 * x))
+
+
+def turn_field(turns):
+    """Mean over the turns of (sum over the other turns j of 1 / (j - k)) squared."""
+    turns = _turns(turns)
+    return sum(sum(1.0 / (j - k) for j in range(turns) if j != k) ** 2 for k in range(turns)) / turns
 
 
 class Spiral:
     """inductor2 drawn with width w, space s, inner diameter d (um, PCell values) and nr_r turns."""
 
-    def __init__(self, w, s, d, nr_r, crowding=CROWDING):
+    def __init__(self, w, s, d, nr_r, crowding=CROWDING, rolloff=ROLLOFF):
         self.w, self.s, self.d, self.nr_r = _checked(w, s, d, nr_r)
         self.crowding = _number("crowding", crowding)
-        if self.crowding < 0.0:
-            raise ValueError(f"crowding = {crowding!r} must not be negative")
+        self.rolloff = _number("rolloff", rolloff)
+        if self.crowding < 0.0 or self.rolloff < 0.0:
+            raise ValueError(f"crowding = {crowding!r} and rolloff = {rolloff!r} must not be negative")
 
     @classmethod
-    def from_deck(cls, w, s, d_deck, nr_r, crowding=CROWDING):
-        return cls(w, s, pcell_d(w, s, d_deck, nr_r), nr_r, crowding)
+    def from_deck(cls, w, s, d_deck, nr_r, crowding=CROWDING, rolloff=ROLLOFF):
+        return cls(w, s, pcell_d(w, s, d_deck, nr_r), nr_r, crowding, rolloff)
 
     def __repr__(self):
         return f"Spiral(w={self.w:g}, s={self.s:g}, d={self.d:g}, nr_r={self.nr_r})"
@@ -206,20 +253,23 @@ class Spiral:
 
     @property
     def tm2_length_um(self):
-        # centre lines of the octagonal turns
+        # centre lines of the octagonal turns, less the gap where a TopMetal1 bridge takes over at each crossing
         length = 8 * TAN_PI_8 * sum(dk + self.w for dk in
                                     _turn_diameters(self.w, self.s, self.d, self.nr_r))
         if self.nr_r == 1:
             length += 2 * self._lead_um
-        return length
+        return length - (self.nr_r - 1) * self._bridge_um
 
     @property
     def tm1_length_um(self):
         # two underpass leads and one bridge per crossing
         if self.nr_r == 1:
             return 0.0
-        bridge = 2 * math.sqrt(2.0) * self.w + 2.243 * self.s + 0.04
-        return 2 * self._lead_um + (self.nr_r - 1) * bridge
+        return 2 * self._lead_um + (self.nr_r - 1) * self._bridge_um
+
+    @property
+    def _bridge_um(self):
+        return 2 * math.sqrt(2.0) * self.w + 2.243 * self.s + 0.04
 
     @property
     def _lead_um(self):
@@ -239,18 +289,24 @@ class Spiral:
         return 3 * (self.nr_r - 1)
 
     # elements
+    def ring_radii(self):
+        """Radius in m of the circle of each turn's area, the turn's centre line as the octagon."""
+        return [RING_SCALE * (dk + self.w) * 1e-6 for dk in _turn_diameters(self.w, self.s, self.d, self.nr_r)]
+
     def inductance(self):
-        d_in, d_out = self.d, self.d_out
-        d_avg = (d_in + d_out) / 2 * 1e-6
-        fill = (d_out - d_in) / (d_out + d_in)
-        return (MU0 * self.nr_r ** 2 * d_avg * C1 / 2
-                * (math.log(C2 / fill) + C3 * fill + C4 * fill ** 2))
+        radii = self.ring_radii()
+        total = sum(ring_self(radius, self.w * 1e-6, THICK_TM2) for radius in radii)
+        for first in range(len(radii)):
+            for second in range(first + 1, len(radii)):
+                total += 2 * ring_mutual(radii[first], radii[second])
+        return total
 
     def _parts(self, freq_hz):
         # TopMetal2 turns, and the TopMetal1 leads and bridges with their TopVia2 landings, at 27 C
-        crowding = 1 + self.crowding * (freq_hz / self.crowding_frequency()) ** 2
+        x = freq_hz / self.crowding_frequency()
+        crowding = self.crowding * turn_field(self.nr_r) * x * x / (1 + self.rolloff * x ** 1.5)
         top = (RS_TM2 * self.tm2_length_um / self.w
-               * max(_skin_factor(RS_TM2 * THICK_TM2, THICK_TM2, freq_hz), crowding))
+               * (_skin_factor(RS_TM2 * THICK_TM2, THICK_TM2, freq_hz) + crowding))
         under = (RS_TM1 * self.tm1_length_um / self.w
                  * _skin_factor(RS_TM1 * THICK_TM1, THICK_TM1, freq_hz))
         if self.via_landings:

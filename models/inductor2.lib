@@ -9,13 +9,14 @@
 *   SG13G2 Process Specification: 1.1 (dielectric constants, field oxide, ILD0), 1.2 (27 C),
 *     2.13 (RSTM1, RSTM2, TC1RSTM1, TC1RSTM2, RSBLK), 2.14 (RTV2), 2.16 (thicknesses),
 *     2.17 (CATOPMET2)
-*   Mohan et al., Simple accurate expressions for planar spiral inductances (current sheet,
-*     octagon coefficients)
+*   Maxwell's formula for the mutual inductance of coaxial circles; Abramowitz and Stegun, Handbook of
+*     Mathematical Functions, 17.3.34 and 17.3.36 (K and E)
+*   Ruehli, Inductance calculations in a complex integrated circuit environment (GMD of a bar, 0.2235 (w + t))
 *   Yue and Wong, Physical modeling of spiral inductors on silicon (skin depth, Cox, Rsub, Csub,
 *     underpass overlap)
 *   Kuhn and Ibrahim, Analysis of current crowding effects in multiturn spiral inductors
 
-.subckt inductor2 p m sub w=8u s=2.1u d=160.052u nr_r=3 shunt=1 freq=2.44g crowding=0.1
+.subckt inductor2 p m sub w=8u s=2.1u d=160.052u nr_r=3 shunt=1 freq=2.44g crowding=0.0314 rolloff=0.1697
 
 * process
 .param rstm2=0.011 rstm1=0.018 tctm2=3.8e-3 tctm1=3.7e-3
@@ -56,20 +57,56 @@
 * geometry, um
 .param dout={din + 2*(nr_r - 1)*pitch + 2*wu}
 .param lead={30 + (nr_r - 1)*(wu + su) + wu/2}
-.param ltm2={8*(sqrt(2) - 1)*(nr_r*(din + wu) + nr_r*(nr_r - 1)*pitch) + (nr_r == 1 ? 2*lead : 0)}
-.param ltm1={nr_r == 1 ? 0 : 2*lead + (nr_r - 1)*(2*sqrt(2)*wu + 2.243*su + 0.04)}
+* TopMetal2 less the gap at each crossing, where the TopMetal1 bridge carries the current
+.param bridge={2*sqrt(2)*wu + 2.243*su + 0.04}
+.param ltm2={8*(sqrt(2) - 1)*(nr_r*(din + wu) + nr_r*(nr_r - 1)*pitch) + (nr_r == 1 ? 2*lead : 0)
++ - (nr_r - 1)*bridge}
+.param ltm1={nr_r == 1 ? 0 : 2*lead + (nr_r - 1)*bridge}
 .param landings={nr_r == 1 ? 0 : 2*nr_r}
 .param viaside={floor((wu + 0.06)/1.96)}
 
-* L, current sheet for an octagon
-.param davg={(din + dout)/2*1e-6}
-.param fill={(dout - din)/(dout + din)}
-.param lval={mu0*nr_r*nr_r*davg*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
+* L, each turn a ring of the octagon's area, coupled to every other by Maxwell's formula for coaxial
+* circles; K and E by Abramowitz and Stegun 17.3.34 and 17.3.36. Written out for up to 9 turns.
+.param rscale={sqrt(2*(sqrt(2) - 1)/pi)}
+.param gmd={0.2235*(w + ttm2)}
+.func radius(k) {rscale*(din + 2*k*pitch + wu)*1e-6}
+.func ellk(q) {1.38629436112 + q*(0.09666344259 + q*(0.03590092383 + q*(0.03742563713 + q*0.01451196212)))
++ + (0.5 + q*(0.12498593597 + q*(0.06880248576 + q*(0.03328355346 + q*0.00441787012))))*ln(1/q)}
+.func elle(q) {1 + q*(0.44325141463 + q*(0.06260601220 + q*(0.04757383546 + q*0.01736506451)))
++ + q*(0.24998368310 + q*(0.09200180037 + q*(0.04069697526 + q*0.00526449639)))*ln(1/q)}
+.func modulus(a, b) {2*sqrt(a*b)/(a + b)}
+.func gap(a, b) {(a - b)*(a - b)/((a + b)*(a + b))}
+.func maxwell(a, b) {mu0*sqrt(a*b)*((2/modulus(a, b) - modulus(a, b))*ellk(gap(a, b))
++ - 2/modulus(a, b)*elle(gap(a, b)))}
+.func ring(k) {k < nr_r ? mu0*radius(k)*(ln(8*radius(k)/gmd) - 2) : 0}
+.func pair(i, j) {j < nr_r ? 2*maxwell(radius(i), radius(j)) : 0}
+.param lrings={ring(0) + ring(1) + ring(2) + ring(3) + ring(4) + ring(5) + ring(6) + ring(7) + ring(8)}
+.param lpairs0={pair(0, 1) + pair(0, 2) + pair(0, 3) + pair(0, 4) + pair(0, 5) + pair(0, 6) + pair(0, 7)
++ + pair(0, 8)}
+.param lpairs1={pair(1, 2) + pair(1, 3) + pair(1, 4) + pair(1, 5) + pair(1, 6) + pair(1, 7) + pair(1, 8)}
+.param lpairs2={pair(2, 3) + pair(2, 4) + pair(2, 5) + pair(2, 6) + pair(2, 7) + pair(2, 8)}
+.param lpairs3={pair(3, 4) + pair(3, 5) + pair(3, 6) + pair(3, 7) + pair(3, 8)}
+.param lpairs4={pair(4, 5) + pair(4, 6) + pair(4, 7) + pair(4, 8) + pair(5, 6) + pair(5, 7) + pair(5, 8)}
+.param lpairs5={pair(6, 7) + pair(6, 8) + pair(7, 8)}
+.param lval={lrings + lpairs0 + lpairs1 + lpairs2 + lpairs3 + lpairs4 + lpairs5}
 
-* series R at 27 C at freq, the larger of the skin and the current-crowding factor
-.func skin(rho, t) {t/(sqrt(rho/(pi*mu0*freq))*(1 - exp(-t/sqrt(rho/(pi*mu0*freq)))))}
+* series R at 27 C at freq: skin from both faces of a trace (Dowell's layer formula at half the
+* thickness), and the crowding from the other turns' field, with Kuhn and Ibrahim's f_crit and the
+* roll-off fitted to the field solve (design document, Spiral model)
+.func halfdepth(rho, t) {t/(2*sqrt(rho/(pi*mu0*freq)))}
+.func dowell(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}
+.func skin(rho, t) {dowell(halfdepth(rho, t))}
+* A function called straight after '?' is left unexpanded by ngspice 45, so these multiply by the condition.
+.func inverse(a) {1/(a + (a == 0))}
+.func near(j, k) {(j < nr_r && j != k)*inverse(j - k)}
+.func field(k) {near(0, k) + near(1, k) + near(2, k) + near(3, k) + near(4, k) + near(5, k) + near(6, k)
++ + near(7, k) + near(8, k)}
+.func square(k) {(k < nr_r)*field(k)*field(k)}
+.param turnfield={(square(0) + square(1) + square(2) + square(3) + square(4) + square(5) + square(6)
++ + square(7) + square(8))/nr_r}
 .param fcrit={3.1/(2*pi*mu0)*(w + s)/(w*w)*rstm2}
-.param rtop={rstm2*ltm2/wu*max(skin(rstm2*ttm2, ttm2), 1 + crowding*(freq/fcrit)*(freq/fcrit))}
+.param xcrit={freq/fcrit}
+.param rtop={rstm2*ltm2/wu*(skin(rstm2*ttm2, ttm2) + crowding*turnfield*xcrit*xcrit/(1 + rolloff*pwr(xcrit, 1.5)))}
 .param rvia={landings == 0 ? 0 : rtv2*landings/(viaside*viaside)}
 .param runder={rstm1*ltm1/wu*skin(rstm1*ttm1, ttm1) + rvia}
 

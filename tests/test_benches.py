@@ -14,7 +14,6 @@ CASES = ROOT / "tests" / "cases"
 SCHEMATIC = ROOT / "cells" / "lna.spice"
 SPIRAL_MODEL = ROOT / "models" / "inductor2.lib"
 STAND_IN_SPIRAL = CASES / "stand_in_inductor2.lib"
-NEEDS_SPIRAL_MODEL = pytest.mark.xfail(not SPIRAL_MODEL.exists(), reason="models/inductor2.lib is not written yet", strict=False)
 
 CORNERS = ngspice.corners()
 ROWS = {row["name"]: row for row in tomllib.loads(ngspice.LIMITS.read_text())["spec"]}
@@ -44,9 +43,10 @@ def bench(name, netlist, at=None, includes=(), **params):
     return ngspice.run(deck, netlist, includes, at or corner(), params, WANTED[name]).figures
 
 
-def meets(row, value):
-    limit = ROWS[row]
-    return limit.get("min", -math.inf) <= value <= limit.get("max", math.inf)
+def spiral_model():
+    if not SPIRAL_MODEL.exists():
+        pytest.fail(f"the spiral model is missing: {SPIRAL_MODEL}")
+    return SPIRAL_MODEL
 
 
 def kelvin(celsius):
@@ -117,16 +117,12 @@ def test_donoise_refers_to_circuit_temperature():
     assert to_290k(run.figures["sp_nf_db"], 0) == pytest.approx(10 * math.log10(1 + kelvin(0) / T0), abs=0.001)
 
 
-@pytest.mark.parametrize("row, target, passes", [
-    ("nf_db", 2.99, True), ("nf_db", 3.01, False),
-    ("nf_stretch_db", 1.99, True), ("nf_stretch_db", 2.01, False),
-])
-def test_noise_figure_at_limits(row, target, passes):
+@pytest.mark.parametrize("target", [2.99, 3.01, 1.99, 2.01])
+def test_noise_figure_near_limits(target):
     # F = 1 + (T/290)(50/rin) for a noisy shunt rin behind the 50 ohm source
     rin = kelvin(0) / T0 * Z0 / (10 ** (target / 10) - 1)
     figures = bench("noise", CASES / "stand_in_twoport.spice", **twoport_params(rin=rin))
     assert figures["nf_db"] == pytest.approx(target, abs=0.001)
-    assert meets(row, figures["nf_db"]) == passes
 
 
 def schematic_noise(includes, name):
@@ -143,10 +139,9 @@ def test_schematic_noise_against_donoise_stand_in_spiral(name):
     assert noise == pytest.approx(donoise, abs=0.1)
 
 
-@NEEDS_SPIRAL_MODEL
 @pytest.mark.parametrize("name", ["typ_0", "typ_85"])
 def test_schematic_noise_against_donoise(name):
-    noise, donoise = schematic_noise([SPIRAL_MODEL], name)
+    noise, donoise = schematic_noise([spiral_model()], name)
     assert noise == pytest.approx(donoise, abs=0.1)
 
 
@@ -202,12 +197,13 @@ def test_mu_both_ways(changes, mu_least):
     check_twoport(bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(**changes)), expected)
 
 
-@pytest.mark.parametrize("gm, stable", [(0.16420, True), (0.16549, False)])
-def test_mu_at_limit(gm, stable):
+@pytest.mark.parametrize("gm, mu", [(0.16420, 1.005), (0.16549, 0.995)])
+def test_mu_near_limit(gm, mu):
     # with 20 fF of feedback, mu reaches 1.005 and 0.995 at 39.8 GHz for these transconductances
+    expected = twoport_figures(cf=20e-15, gm=gm)["mu"]
+    assert expected.min() == pytest.approx(mu, abs=1e-4)
     figures = bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(cf=20e-15, gm=gm))
-    assert figures["mu_min"] == pytest.approx(twoport_figures(cf=20e-15, gm=gm)["mu"].min(), rel=1e-4)
-    assert (figures["mu_min"] >= 1.0) == stable
+    assert figures["mu_min"] == pytest.approx(expected.min(), rel=1e-4)
 
 
 def reflection_resistance(db):
@@ -215,26 +211,23 @@ def reflection_resistance(db):
     return Z0 * (1 + gamma) / (1 - gamma)
 
 
-@pytest.mark.parametrize("target, passes", [(12.01, True), (11.99, False)])
-def test_s21_at_limit(target, passes):
+@pytest.mark.parametrize("target", [12.01, 11.99])
+def test_s21_near_limit(target):
     # matched in and out, |S21| = 25 gm
     figures = bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(gm=10 ** (target / 20) / 25))
     assert figures["s21_min_db"] == pytest.approx(target, abs=1e-4)
-    assert meets("s21_min_db", figures["s21_min_db"]) == passes
 
 
-@pytest.mark.parametrize("target, passes", [(-10.01, True), (-9.99, False)])
-def test_s11_at_limit(target, passes):
+@pytest.mark.parametrize("target", [-10.01, -9.99])
+def test_s11_near_limit(target):
     figures = bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(rin=reflection_resistance(target)))
     assert figures["s11_max_db"] == pytest.approx(target, abs=1e-4)
-    assert meets("s11_max_db", figures["s11_max_db"]) == passes
 
 
-@pytest.mark.parametrize("target, passes", [(-10.01, True), (-9.99, False)])
-def test_s22_at_limit(target, passes):
+@pytest.mark.parametrize("target", [-10.01, -9.99])
+def test_s22_near_limit(target):
     figures = bench("sp", CASES / "stand_in_twoport.spice", **twoport_params(rout=reflection_resistance(target)))
     assert figures["s22_max_db"] == pytest.approx(target, abs=1e-4)
-    assert meets("s22_max_db", figures["s22_max_db"]) == passes
 
 
 # op bench
@@ -270,34 +263,50 @@ def test_mos_vmax_picks_each_device(changes, expected):
     assert figures["mos_vmax_v"] == pytest.approx(expected, abs=1e-6)
 
 
-@pytest.mark.parametrize("target, passes", [(1.999, True), (2.001, False)])
-def test_supply_current_at_limit(target, passes):
+@pytest.mark.parametrize("target", [1.999, 2.001])
+def test_supply_current_near_limit(target):
     vdd = CORNERS["typ_0"].vdd
     figures = bench("op", CASES / "stand_in_bias.spice", bias_load=vdd / (target * 1e-3))
     assert figures["idd_ma"] == pytest.approx(target, abs=1e-6)
-    assert meets("idd_ma", figures["idd_ma"]) == passes
 
 
-@pytest.mark.parametrize("target, passes", [(1.399, True), (1.401, False)])
-def test_vce_at_limit(target, passes):
+@pytest.mark.parametrize("target", [1.399, 1.401])
+def test_vce_near_limit(target):
     at = corner("typ_0", vdd=ROWS["vce_max_v"]["at"]["vdd"])
     figures = bench("op", CASES / "stand_in_bias.spice", at, **bias_params(out=BIAS["mid"] + target))
     assert figures["vce_max_v"] == pytest.approx(target, abs=1e-6)
-    assert meets("vce_max_v", figures["vce_max_v"]) == passes
 
 
 # the schematic
 
+# Read from runs of the committed netlist at typ_0. The first set is rounded in the design
+# document, Schematic figures. These move with the design and the spiral model, so a change to
+# either needs new values here.
+ON_SCHEMATIC = {
+    "op": dict(idd_ma=1.586, vce_max_v=1.120, mos_vmax_v=0.518),
+    "sp": dict(s21_min_db=14.378, s11_max_db=-12.791, s22_max_db=-3.150, s21_db=14.892, k_min=1.120, mu_min=1.000),
+    "noise": dict(nf_db=1.721),
+}
+ON_STAND_IN_SPIRAL = {
+    "op": dict(idd_ma=1.612, vce_max_v=1.111, mos_vmax_v=0.518),
+    "sp": dict(s21_min_db=15.317, s11_max_db=-15.534, s22_max_db=-7.284, s21_db=15.662, k_min=-3.816, mu_min=-1.116),
+    "noise": dict(nf_db=1.898),
+}
+
+
+def figures_of(figures, expected):
+    return {name: figures.get(name) for name in expected}
+
+
 @pytest.mark.parametrize("name", ["op", "sp", "noise"])
 def test_benches_run_on_schematic_stand_in_spiral(name):
+    expected = ON_STAND_IN_SPIRAL[name]
     figures = bench(name, SCHEMATIC, includes=[STAND_IN_SPIRAL])
-    assert set(WANTED[name]) <= set(figures)
+    assert figures_of(figures, expected) == pytest.approx(expected, abs=0.01)
 
 
-@NEEDS_SPIRAL_MODEL
 @pytest.mark.parametrize("name", ["op", "sp", "noise"])
 def test_benches_run_on_schematic(name):
-    figures = bench(name, SCHEMATIC, includes=[SPIRAL_MODEL])
-    assert set(WANTED[name]) <= set(figures)
-    if name == "op":
-        assert figures["idd_ma"] > 0
+    expected = ON_SCHEMATIC[name]
+    figures = bench(name, SCHEMATIC, includes=[spiral_model()])
+    assert figures_of(figures, expected) == pytest.approx(expected, abs=0.01)

@@ -1,7 +1,6 @@
 """The ngspice batch runner: corners, the assembled deck, figure lines and failed runs."""
 
 import dataclasses
-import math
 import tomllib
 
 import pytest
@@ -21,11 +20,6 @@ def run_folders(tmp_path, monkeypatch):
 
 def run(deck, corner=TYPICAL, params=None, wanted=(), folder=None):
     return ngspice.run(CASES / deck, NETLIST, (), corner, params, wanted, folder)
-
-
-def meets(row, value):
-    limit = ROWS[row]
-    return limit.get("min", -math.inf) <= value <= limit.get("max", math.inf)
 
 
 # corners
@@ -78,19 +72,18 @@ def test_garbled_line_raises(line):
         ngspice.figures(f"{line}\n")
 
 
-@pytest.mark.parametrize("row, inside, past", [
-    ("nf_db", "2.990000000e+00", "3.010000000e+00"),
-    ("nf_stretch_db", "1.990000000e+00", "2.010000000e+00"),
-    ("s21_min_db", "1.201000000e+01", "1.199000000e+01"),
-    ("s11_max_db", "-1.001000000e+01", "-9.990000000e+00"),
-    ("s22_max_db", "-1.001000000e+01", "-9.990000000e+00"),
-    ("idd_ma", "1.999000000e+00", "2.001000000e+00"),
-    ("vce_max_v", "1.399000000e+00", "1.401000000e+00"),
+@pytest.mark.parametrize("row, printed, value", [
+    ("nf_db", "2.990000000e+00", 2.99), ("nf_db", "3.010000000e+00", 3.01),
+    ("nf_stretch_db", "1.990000000e+00", 1.99), ("nf_stretch_db", "2.010000000e+00", 2.01),
+    ("s21_min_db", "1.201000000e+01", 12.01), ("s21_min_db", "1.199000000e+01", 11.99),
+    ("s11_max_db", "-1.001000000e+01", -10.01), ("s11_max_db", "-9.990000000e+00", -9.99),
+    ("s22_max_db", "-1.001000000e+01", -10.01), ("s22_max_db", "-9.990000000e+00", -9.99),
+    ("idd_ma", "1.999000000e+00", 1.999), ("idd_ma", "2.001000000e+00", 2.001),
+    ("vce_max_v", "1.399000000e+00", 1.399), ("vce_max_v", "1.401000000e+00", 1.401),
 ])
-def test_printed_figure_against_limit(row, inside, past):
+def test_printed_figure_of_each_row(row, printed, value):
     name = ROWS[row]["figure"].split(".")[1]
-    assert meets(row, ngspice.figures(f"{name} = {inside}")[name][0])
-    assert not meets(row, ngspice.figures(f"{name} = {past}")[name][0])
+    assert ngspice.figures(f"{name} = {printed}") == {name: [value]}
 
 
 # runs

@@ -21,10 +21,13 @@ copies and never change. The design is described in `doc/lna.md`.
     make returns  # resistance of each RF ground return, and its partial inductance along the drawn path
     make coupled  # the coupled bench at every corner (signoff sim signoff/lna.toml coupled)
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
+    make field-study  # the spirals' metal in the field solver against the model (outside CI, tens of minutes)
 
-`make setup` (called by both) makes three venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
+`make setup` (called by both) makes four venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
 (Python 3.11 with numpy, scipy, optuna, jinja2 and pytest, pinned in `requirements.txt`), Hdl21's (hdl21 and
-ihp-hdl21 7.0.0, `gen/requirements.txt`) and kpex's (Python 3.12 with klayout-pex, `requirements-pex.txt`).
+ihp-hdl21 7.0.0, `gen/requirements.txt`), kpex's (Python 3.12 with klayout-pex, `requirements-pex.txt`) and the
+field solver's (Python 3.11 with pypeec 5.8.0, `requirements-field.txt`). CI runs one small pypeec case, a
+straight TopMetal2 bar against the hand formulas.
 
 ## Tools the project needs
 
@@ -56,8 +59,8 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 | `cells/` | `lna.spice`, the generated schematic |
 | `layout/` | KLayout Python that draws the block |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: extraction post-processing, spiral model, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
+| `kiemat/` | Python: extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
 | `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled bench (spirals' coupling and return inductance), and Q1's operating point for the hand calculation |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |
-| `doc/` | design document and review table |
+| `doc/` | design document, review table, and the field-solve tables of the spirals (`spiral_field*.csv`) |
