@@ -124,10 +124,12 @@ entered here.
      - The spiral loss had no temperature term and no width-dependent current crowding, so wide traces looked
        better than they are and NF passed on too high a Q.
      - medium
-     - Both copies of the spiral model carry the metal's temperature coefficient (22% more R at 85 C) and the
-       larger of the skin and crowding factors, so the first cut uses 6 and 8 um traces. The check of L and Q
-       against a field solver is not done yet (pypeec installs from the registry).
-     - ``tests/test_spiral.py``; ``kiemat:field_solver`` in ``signoff/pending``
+     - Both copies of the spiral model carry the metal's temperature coefficient (22% more R at 85 C). The
+       field solve of six spirals with pypeec (design document, Spiral model) showed the first model's loss
+       and L too high, so L is now a sum over the turns' rings and the loss a two-sided skin term plus a
+       crowding term fitted to the solver, within 6% in R and 4% in L of it.
+     - ``tests/test_spiral.py``, ``tests/test_field.py``; ``kiemat:spiral_shunt`` and ``kiemat:spiral_range``
+       in ``signoff/pending``
 
 Review of the first landed block
 --------------------------------

@@ -123,14 +123,15 @@ def test_spiral_branch_from_the_model():
 
 def test_oxide_capacitance_against_hand_figure():
     # XL1 is w = 8 um, s = 2.1 um, two turns, deck d 75.332 um, which the PCell draws as d = 75.31 um.
-    # TopMetal2 centre line: 8 tan(22.5 deg) ((75.31 + 8) + (75.31 + 2 (8 + 2.1 + 0.01) + 8)) = 619.1 um
+    # TopMetal2 centre line: 8 tan(22.5 deg) ((75.31 + 8) + (75.31 + 2 (8 + 2.1 + 0.01) + 8)) = 619.1 um, less
+    # the crossing's gap of 27.4 um where the bridge takes over, 591.7 um
     # TopMetal1 underpass: two leads of 30 + 10.1 + 4 = 44.1 um and a bridge of 27.4 um, 115.6 um
     # Oxide at eps_r 4.1 below TopMetal1: field oxide 0.40 um at 3.95, ILD0 0.62, Metal1 0.42,
     # four vias of 0.54 and four metals of 0.49, TopVia1 0.85, so 6.425 um. TopMetal2 adds
     # TopMetal1 2.0 and TopVia2 2.8, so 11.225 um.
     eps0, eps_ox, width = 8.854e-12, 4.1, 8e-6
-    cox = eps0 * eps_ox * (width * 619.1e-6 / 11.225e-6 + width * 115.6e-6 / 6.425e-6)
-    assert cox == close_to(21.24e-15, rel=0.01)
+    cox = eps0 * eps_ox * (width * 591.7e-6 / 11.225e-6 + width * 115.6e-6 / 6.425e-6)
+    assert cox == close_to(20.53e-15, rel=0.01)
 
     text, _, _ = run(kpex_output(FIXTURES / "pex_probe_kpex_named.spice"))
     found = elements(text)

@@ -159,8 +159,8 @@ def test_inductance_against_filament_turns():
         assert spiral.inductance() == pytest.approx(total, rel=0.03, abs=0), geometry
 
 
-@pytest.mark.xfail(strict=True, reason="modified Wheeler, like the current sheet, reads 7 to 12% over the field "
-                   "solve and the filament sum for the PCell's symmetric octagons (design document, Spiral model)")
+@pytest.mark.xfail(strict=True, reason="modified Wheeler, like the current sheet, reads 5 to 12% over the filament "
+                   "sum and the field solve for the PCell's symmetric octagons (design document, Spiral model)")
 def test_inductance_against_modified_wheeler():
     # Mohan et al., modified Wheeler, octagon: K1 = 2.25, K2 = 3.55
     for geometry in [(6, 2.1, 100, 3), (8, 2.1, 170, 4), (4, 2.1, 80, 2)]:
