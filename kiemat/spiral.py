@@ -37,8 +37,9 @@ MOST_TURNS = 9
 # current entering from both faces (Dowell's layer formula at half the thickness). The crowding term is the
 # eddy loss from the field of the other turns: CROWDING turn_field(n) x^2 / (1 + ROLLOFF x^1.5), x = f / f_crit
 # with Kuhn and Ibrahim's f_crit, and turn_field(n) the mean square over the turns of the sum of 1 / (j - k), the
-# field of parallel conductors at a pitch. CROWDING and ROLLOFF are fitted to the field solve of six spirals
-# (design document, Spiral model); the roll-off gives the square root of f of a current confined to the edges.
+# field of parallel conductors at a pitch. CROWDING and ROLLOFF are fitted to five spirals of the field solve
+# with a sixth held out (design document, Spiral model); the roll-off gives the square root of f of a current
+# confined to the edges.
 CROWDING = 0.0314
 ROLLOFF = 0.1697
 

@@ -2,8 +2,8 @@
 *
 * d is the inner diameter that the kit's LVS deck reports, not the PCell's d; it is converted
 * back below. shunt=0 drops the oxide and substrate branches for netlists that carry them as
-* elements. The series R is held at freq. Its tc1 carries it from 27 C, ngspice's default TNOM,
-* to the simulation temperature, so a deck must leave tnom at 27.
+* elements. The series R is held at freq, which must be above 0. Its tc1 carries it from 27 C,
+* ngspice's default TNOM, to the simulation temperature, so a deck must leave tnom at 27.
 *
 * Sources, by title and section:
 *   SG13G2 Process Specification: 1.1 (dielectric constants, field oxide, ILD0), 1.2 (27 C),
@@ -96,7 +96,8 @@
 .func halfdepth(rho, t) {t/(2*sqrt(rho/(pi*mu0*freq)))}
 .func dowell(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}
 .func skin(rho, t) {dowell(halfdepth(rho, t))}
-* A function called straight after '?' is left unexpanded by ngspice 45, so these multiply by the condition.
+* A function called right after '?' was left unexpanded in our ngspice 45 runs, so these multiply by the
+* condition instead.
 .func inverse(a) {1/(a + (a == 0))}
 .func near(j, k) {(j < nr_r && j != k)*inverse(j - k)}
 .func field(k) {near(0, k) + near(1, k) + near(2, k) + near(3, k) + near(4, k) + near(5, k) + near(6, k)
