@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: field-study lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: check-invariants field-study lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -87,6 +87,11 @@ coupled-run:
 
 signoff:
 	signoff run signoff/lna.toml
+
+# the noise engine against ngspice at every corner; prints "admittance invariant" or "noise-parameter invariant"
+check-invariants: $(VENVS)/tool/.done
+	rm -rf build/invariants
+	$(PYTHON) -m kiemat invariants --folder build/invariants
 
 # field solve of the spirals' metal against the model, a study outside CI (tens of minutes, several GB)
 field-study: $(VENVS)/field/.done

@@ -1,0 +1,23 @@
+"""python -m kiemat COMMAND: the sizing tool's commands."""
+
+import sys
+
+COMMANDS = {
+    "devices": ("kiemat.devices", "npn13G2 small-signal data per corner"),
+    "size": ("kiemat.size", "Cex, Le and the input match by the two-port route"),
+    "invariants": ("kiemat.invariants", "the engine against ngspice at every corner"),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print("usage: python -m kiemat COMMAND [options]\n" +
+              "\n".join(f"  {name:<11}{about}" for name, (_, about) in COMMANDS.items()), file=sys.stderr)
+        return 2
+    module = __import__(COMMANDS[argv[0]][0], fromlist=["main"])
+    return module.main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,6 +22,15 @@ copies and never change. The design is described in `doc/lna.md`.
     make coupled  # the coupled bench at every corner (signoff sim signoff/lna.toml coupled)
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
     make field-study  # the spirals' metal in the field solver against the model (outside CI, tens of minutes)
+    make check-invariants  # the noise engine against ngspice at every corner (signoff's engine faults run it)
+
+The sizing tool is `python -m kiemat COMMAND` with the tool venv's Python:
+
+    python -m kiemat devices --nx 10 --ic 1.27e-3 --vce 0.45   # npn13G2 small-signal data per corner
+    python -m kiemat size --route twoport                      # Fmin, Yopt, Cex, Le and the input match per corner
+    python -m kiemat invariants                                # what make check-invariants runs
+
+`design/lna.toml` is the sizing target (band, source, supply and current budget, the input HBT's bias, area weight).
 
 `make setup` (called by both) makes four venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
 (Python 3.11 with numpy, scipy, optuna, jinja2 and pytest, pinned in `requirements.txt`), Hdl21's (hdl21 and
@@ -54,12 +63,12 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 
 | path | contents |
 |---|---|
-| `design/` | `lna.sized.toml`, the sized design |
+| `design/` | `lna.toml`, the sizing target; `lna.sized.toml`, the sized design |
 | `gen/` | schematic generator (Hdl21) and its Jinja2 fallback |
 | `cells/` | `lna.spice`, the generated schematic |
 | `layout/` | KLayout Python that draws the block |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
+| `kiemat/` | Python: sizing target, device data, two-port noise engine and its invariants, noise-parameter fit, extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
 | `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled bench (spirals' coupling and return inductance), and Q1's operating point for the hand calculation |
 | `signoff/` | sign-off configuration, locked limits, `pending` |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |
