@@ -195,7 +195,7 @@ def test_size_table_round_trip(tmp_path, monkeypatch):
 @pytest.mark.parametrize("cex, le", [(0.0, 0.9e-9), (0.42e-12, 0.9e-9), (0.0, 1.5e-9)])
 def test_nodal_coefficients_against_eq8(cex, le):
     # The closed forms of Eq. 8 with rb = re = 0 and Cex taken into Cbe. Each source's [v_n, i_n] may carry a common
-    # sign, so Zn1 is held through Zn1 / An1 (An1 of Eq. 8 is 1). A_n2 is the paper's approximate form: 27% off.
+    # sign, so Zn1 is held through Zn1 / An1 (An1 of Eq. 8 is 1). A_n2 is the paper's approximate form: 7 to 28% off.
     device = paper(rb=0.0)
     s = 2j * math.pi * FREQ
     gm, gpi, cbc = device.gm, device.gpi, device.cmu

@@ -75,12 +75,12 @@ the lecture notes on LNA analysis (Part I) ask, each is held against a hand numb
 | figure | typ_0 run | hand number | how |
 |---|---|---|---|
 | Ic | 1.267 mA | | |
-| gm | 50.4 mS | 52.9 mS | q Ic / (nf k T), nf = 1.018 from the card; the run is 5% lower because gm is taken at the internal junction |
+| gm | 50.4 mS | 52.9 mS | q Ic / (nf k T), nf = 1.018 from the card; the run is 5% lower because of high injection (IKF 22.5 mA, see the sizing engine document, Device data) |
 | gm at typ_85 | 39.2 mS | 41.8 mS | the same at 358 K and 1.314 mA |
 | Cpi | 35.8 fF + CBEO 1.95 fF | 36.8 fF + CBEO | Cje (1 - VBE/pe)^-me + gm tau_F = 27.0 fF + 9.8 fF (tau_F scaled to 273 K), with the card's Nx scaling |
 | Cmu | 4.5 + 10.4 fF + CBCO 5.9 fF = 20.8 fF | | cbc + cbep from the run; CBCO = 2.36 fF x Nx/4 from the card |
 | fT | | 137 GHz | gm / (2 pi (Cpi + Cmu)), with the run's gm and 37.8 + 20.8 fF |
-| rb | 1/gx = 7.5 ohm, plus rbx 2.9 ohm | | rbx and rbi with the card's (4/Nx)^0.95 scaling |
+| rb | 1/gx = 7.5 ohm, plus rbx 2.67 ohm at 0 C | | rbx and rbi with the card's (4/Nx)^0.95 scaling; ngspice divides rbi by the base charge |
 
 The operating point leaves out the card's overlap capacitances CBEO and CBCO, which ngspice's .ac includes, so
 they are added from the card (finding R2 of the design review).
