@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from kiemat.pex import Nets
 from kiemat.spiral import R_TOPVIA2, RS_TM1, RS_TM2, THICK_TM1, THICK_TM2, Spiral
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,23 +122,16 @@ def _overlaps(one, other):
 def landings(cuts):
     """The cut squares grouped into landings: (box, count) each, in um."""
     boxes = [_box(cut) for cut in cuts]
-    parent = list(range(len(boxes)))
-
-    def find(index):
-        while parent[index] != index:
-            parent[index] = parent[parent[index]]
-            index = parent[index]
-        return index
-
     half = LANDING_GAP_UM / 2
     grown = [(left - half, bottom - half, right + half, top + half) for left, bottom, right, top in boxes]
+    joined = Nets()
     for one in range(len(boxes)):
         for other in range(one + 1, len(boxes)):
             if _overlaps(grown[one], grown[other]):
-                parent[find(one)] = find(other)
+                joined.join(one, other)
     groups = {}
     for index, box in enumerate(boxes):
-        groups.setdefault(find(index), []).append(box)
+        groups.setdefault(joined.find(index), []).append(box)
     found = []
     for group in groups.values():
         box = (min(b[0] for b in group), min(b[1] for b in group), max(b[2] for b in group), max(b[3] for b in group))
@@ -226,17 +220,17 @@ def problem(shapes, grid, frequencies):
         raise FieldError(f"{voxels} voxels in the box, more than {MOST_VOXELS}: take larger voxels")
 
     lead = pin_metal(shapes)
-    metals = {"tm1": "TopMetal1", "tm2": "TopMetal2"}
-    geometry_shape = {name: [_polygon(layer, polygon["hull"], polygon["holes"]) for polygon in shapes[layer]]
-                      for name, layer in metals.items() if shapes[layer]}
+    geometry_shape, resistivity = {}, {}
+    for name, layer in (("tm1", "TopMetal1"), ("tm2", "TopMetal2")):
+        if shapes[layer]:
+            geometry_shape[name] = [_polygon(layer, polygon["hull"], polygon["holes"]) for polygon in shapes[layer]]
+            resistivity[name] = METALS[layer][0] * grid.height(layer)
     if "tm2" not in geometry_shape:
         raise FieldError("the shapes hold no TopMetal2")
+    metals = list(geometry_shape)
     geometry_shape["src"] = [_rectangle(lead, pins[0])]
     geometry_shape["sink"] = [_rectangle(lead, pins[1])]
-    resistivity = {"tm1": RS_TM1 * grid.height("TopMetal1"), "tm2": RS_TM2 * grid.height("TopMetal2")}
-    resistivity = {name: value for name, value in resistivity.items() if name in geometry_shape}
-    resistivity["src"] = resistivity["sink"] = RS_TM1 * grid.height(lead) if lead == "TopMetal1" else \
-        RS_TM2 * grid.height(lead)
+    resistivity["src"] = resistivity["sink"] = METALS[lead][0] * grid.height(lead)
     for number, (box, count) in enumerate(landings(shapes[CUT])):
         snapped = grid.outward(box, origin)
         area = (snapped[2] - snapped[0]) * (snapped[3] - snapped[1]) * 1e-12
@@ -257,8 +251,7 @@ def problem(shapes, grid, frequencies):
         "data_point": {"check_cloud": False, "filter_cloud": False, "pts_cloud": []},
         "data_resampling": {"use_reduce": False, "use_resample": False, "resampling_factor": [1, 1, 1]},
         "data_conflict": {"resolve_rules": True, "resolve_random": False,
-                          "conflict_rules": [{"domain_resolve": [name for name in metals if name in geometry_shape],
-                                                             "domain_keep": ["src", "sink"]}]},
+                          "conflict_rules": [{"domain_resolve": metals, "domain_keep": ["src", "sink"]}]},
         "data_integrity": {
             "check_integrity": True,
             "domain_connected": {"conductor": {"domain_group": [domains, ["src"], ["sink"]], "connected": True}},

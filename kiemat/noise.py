@@ -87,26 +87,6 @@ def _check(freq, cex, le):
         raise EngineError(f"freq {freq!r} must be positive, cex {cex!r} and le {le!r} not negative")
 
 
-def coefficients(device, freq, cex, le, with_cbc=True):
-    """Z_n1, Z_n2, A_n1 and A_n2 of Eq. 8 for the junction with re folded in, written with Ze = sLe multiplied
-    through, so that Le = 0 stays finite."""
-    _check(freq, cex, le)
-    s = 2j * math.pi * freq
-    fold = device.degeneration
-    cbc = device.cmu if with_cbc else 0.0
-    cbe = device.cpi / fold + cex
-    ci = cbe + cbc
-    gm, gpi = device.gm / fold, device.gpi / fold
-    ze = s * le
-    loop = 1 + (s * ci + gpi + gm) * ze
-    emitter = (gm + gpi + s * cbe) * ze + 1
-    zn1 = ze * loop / emitter
-    zn2 = ((s * cbe + gpi) * ze + 1) * loop / (gm * emitter)
-    miller = s * cbc / (gpi + s * ci)
-    an2 = (gpi + s * ci) / (gm * (1 + miller * (gm * ze + 1)))
-    return zn1, zn2, 1.0 + 0j, an2
-
-
 # nodes of the stage (Fig. 3 of the paper): base pin, internal base, emitter (top of Le), collector into the cascode
 PIN, BASE, EMITTER, COLLECTOR = range(4)
 
@@ -176,9 +156,7 @@ def coefficients(device, freq, cex, le, with_cbc=True):
     drive = opened.copy()
     drive[PIN, :] = 0
     drive[PIN, PIN] = 1
-    vector = np.zeros(4, dtype=complex)
-    vector[PIN] = 1
-    per_volt = np.linalg.solve(drive, vector)[COLLECTOR]
+    per_volt = _collector(drive, {PIN: 1.0})
     per_ampere = _collector(opened, {PIN: 1.0})
 
     rows = []
