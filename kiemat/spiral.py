@@ -2,6 +2,8 @@
 
 import math
 
+from kiemat.partial import GMD_RECTANGLE, MU0
+
 # process (SG13G2 Process Specification, sections 1.1, 1.2, 2.13, 2.14, 2.16, 2.17)
 T_NOM_C = 27.0
 RS_TM2 = 0.011             # ohm/sq, RSTM2
@@ -26,7 +28,6 @@ OX_BELOW_TM2 = OX_BELOW_TM1 + 2000e-9 + 2800e-9
 # 0.2235 (w + t)), and every pair coupled by Maxwell's formula for coaxial circles. K and E are the polynomials
 # of Abramowitz and Stegun, Handbook of Mathematical Functions, 17.3.34 and 17.3.36 (error under 2e-8).
 RING_SCALE = math.sqrt(2 * math.tan(math.pi / 8) / math.pi)
-GMD_RECTANGLE = 0.2235
 K_POLY = (1.38629436112, 0.09666344259, 0.03590092383, 0.03742563713, 0.01451196212)
 K_LOG = (0.5, 0.12498593597, 0.06880248576, 0.03328355346, 0.00441787012)
 E_POLY = (1.0, 0.44325141463, 0.06260601220, 0.04757383546, 0.01736506451)
@@ -43,7 +44,6 @@ MOST_TURNS = 9
 CROWDING = 0.0314
 ROLLOFF = 0.1697
 
-MU0 = 4e-7 * math.pi
 EPS0 = 8.854187817e-12
 F_ANALYSIS = 2.44e9
 

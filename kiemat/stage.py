@@ -12,9 +12,8 @@ import tempfile
 from pathlib import Path
 
 from kiemat import ngspice
+from kiemat.noise import BOLTZMANN, T0
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
 Z0 = 50.0
 KELVIN = 273.15
 
