@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: check-invariants field-study lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: check-invariants field-study spirals spirals-grid spirals-gds lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -92,6 +92,22 @@ signoff:
 check-invariants: $(VENVS)/tool/.done
 	rm -rf build/invariants
 	$(PYTHON) -m kiemat invariants --folder build/invariants
+
+# spiral library: the candidate grid drawn one cell each, judged by the kit's decks through signoff, and the
+# table of clean geometries (outside CI: 660 cells, about ten minutes)
+spirals-grid: $(VENVS)/tool/.done
+	$(PYTHON) -m kiemat spirals grid
+
+spirals-gds: spirals-grid
+	rm -rf build/gds/spirals
+	mkdir -p build/tmp/spirals
+	TMPDIR=$(CURDIR)/build/tmp/spirals KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -rd grid=build/spirals/grid.json -rd out=build/gds/spirals -r layout/spirals.py
+
+# The grid holds cells that the deck refuses, so the run ends in SIGNOFF FAIL (exit 1) and the table keeps
+# the clean ones. An unreadable configuration (exit 2) stops here.
+spirals: spirals-gds
+	signoff run signoff/spirals.toml --only drc,lvs; test $$? -le 1
+	$(PYTHON) -m kiemat spirals table
 
 # field solve of the spirals' metal against the model, a study outside CI (tens of minutes, several GB)
 field-study: $(VENVS)/field/.done

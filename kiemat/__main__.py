@@ -4,6 +4,7 @@ import sys
 
 COMMANDS = {
     "devices": ("kiemat.devices", "npn13G2 small-signal data per corner"),
+    "spirals": ("kiemat.spirals", "the inductor2 candidate grid, and the table of those judged clean"),
     "size": ("kiemat.size", "Cex, Le and the input match by the two-port route"),
     "invariants": ("kiemat.invariants", "the engine against ngspice at every corner"),
 }

@@ -161,21 +161,23 @@ def pcell_d(w, s, d_deck, nr_r):
     w, s, _ = _snap(w, s, 1.0)
     smallest = min_d(w, s, nr_r)
     # PCell values sit on a 10 nm grid a little below the deck value. A deck value rounded to
-    # 10 nm is still taken, so the nearest within 6 nm wins.
+    # 10 nm is still taken, so the nearest within 6 nm wins. With many turns two PCell values can
+    # draw the same deck value (139.96 and 140 um at w = 6, nr_r = 6), and the rounder one is taken.
     guess = round((d_deck - 2 * (nr_r - 1) * TURN_EXTRA_UM) / 0.01)
     best = None
     for step in range(guess - 3 * nr_r - 3, guess + 4):
         d = step * 0.01
         if d < smallest - 1e-9:
             continue
-        miss = abs(_deck_d_drawn(w, s, d, nr_r) - d_deck)
-        if best is None or miss < best[0]:
-            best = (miss, round(d, 2))
+        miss = round(abs(_deck_d_drawn(w, s, d, nr_r) - d_deck), 6)
+        places = 0 if step % 100 == 0 else 1 if step % 10 == 0 else 2
+        if best is None or (miss, places) < best[:2]:
+            best = (miss, places, round(d, 2))
     if best is None or best[0] > 0.006:
         raise ValueError(
             f"d_deck = {d_deck:g} um matches no drawable inductor2 with w = {w:g} um, "
             f"s = {s:g} um, nr_r = {nr_r} (least PCell d is {smallest:g} um)")
-    return best[1]
+    return best[2]
 
 
 def _polynomial(coefficients, x):

@@ -471,15 +471,17 @@ def off_grid(block, cell):
     return count
 
 
-def spiral(block, name, w, s, d, turns, nets, left, bottom, rotation=0, mirror=False, reach=6.0):
+def spiral(block, name, w, s, d, turns, nets, left, bottom, rotation=0, mirror=False, reach=6.0, strict=True):
     """inductor2 placed by its IND marker, with each lead carried out of the marker and up to TopMetal2.
 
-    The pads are "a" and "b", from the lead on the left of the cell as drawn."""
+    The pads are "a" and "b", from the lead on the left of the cell as drawn. Off-grid or off-45 drawing is an
+    error unless strict is False, which the spiral library uses so that the kit's deck judges such cells too."""
     if d < min_d(w, s, turns) - 1e-6:
         raise LayoutError(f"{name}: d = {d:g} um is below {min_d(w, s, turns):g} um, the least that inductor2 "
                           f"draws for w = {w:g}, s = {s:g}, nr_r = {turns}")
     cell = block.pcell("inductor2", w=f"{w:g}u", s=f"{s:g}u", d=f"{d:g}u", nr_r=int(turns))
-    if off := off_grid(block, cell):
+    off = off_grid(block, cell)
+    if off and strict:
         raise LayoutError(f"{name}: inductor2 w = {w:g}, s = {s:g}, d = {d:g}, nr_r = {turns} draws {off} vertices "
                           f"off the 5 nm grid or edges off 45 degrees")
     marker = largest(block, cell, "IND")
@@ -490,6 +492,7 @@ def spiral(block, name, w, s, d, turns, nets, left, bottom, rotation=0, mirror=F
     region = db.Region(cell.begin_shapes_rec(block.layout.layer(*LAYERS["IND"]))).merged()
     device.marker = region.transformed(device.trans.to_itrans(block.layout.dbu))
     device.marker_box = device.at(marker)
+    device.off_grid = off
     block.markers.append(device.marker)
 
     # The kit's deck joins a lead to its net only through TopMetal2 that touches the IND pin outside the marker,

@@ -340,3 +340,11 @@ def test_bad_conditions_raise():
             spiral.resistance(freq_hz, temp_c)
     with pytest.raises(ValueError):
         pcell_d(8, 2.1, -5, 3)
+
+
+def test_pcell_diameter_takes_the_rounder_of_two():
+    # 139.96 and 140 um both draw a deck d of 140.13 um at w = 6, nr_r = 6
+    assert deck_d(6, 2.1, 139.96, 6) == pytest.approx(deck_d(6, 2.1, 140.0, 6), abs=1e-9)
+    assert pcell_d(6, 2.1, 140.13, 6) == 140.0
+    # a deck value that only 140.04 draws keeps it
+    assert pcell_d(6, 2.1, deck_d(6, 2.1, 140.04, 6), 6) == pytest.approx(140.04, abs=1e-9)
