@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: check-invariants field-study spirals spirals-grid spirals-gds lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -108,6 +108,11 @@ spirals-gds: spirals-grid
 spirals: spirals-gds
 	signoff run signoff/spirals.toml --only drc,lvs; test $$? -le 1
 	$(PYTHON) -m kiemat spirals table
+
+# both sizing routes on SG13G2 with their spirals, and the worked example
+report: $(VENVS)/tool/.done
+	rm -rf build/report
+	$(PYTHON) -m kiemat report --folder build/report
 
 # field solve of the spirals' metal against the model, a study outside CI (tens of minutes, several GB)
 field-study: $(VENVS)/field/.done

@@ -5,8 +5,10 @@ import sys
 COMMANDS = {
     "devices": ("kiemat.devices", "npn13G2 small-signal data per corner"),
     "spirals": ("kiemat.spirals", "the inductor2 candidate grid, and the table of those judged clean"),
-    "size": ("kiemat.size", "Cex, Le and the input match by the two-port route"),
+    "size": ("kiemat.size", "the input stage by the two-port or the Shaeffer route"),
     "invariants": ("kiemat.invariants", "the engine against ngspice at every corner"),
+    "report": ("kiemat.report", "doc/report.md: both routes on SG13G2 with their spirals, and the worked example"),
+    "example": ("kiemat.example", "both routes on the paper's transistor beside the paper's figures"),
 }
 
 

@@ -1,11 +1,13 @@
-"""Two-port route of the sizing: Cex and Le from the noise engine at each corner, then the input match."""
+"""Sizing routes: the two-port route (Cex and Le from the noise engine, then the input match) and Shaeffer's."""
 
 import argparse
 import json
 import sys
 from pathlib import Path
 
-from kiemat import devices, noise, target
+from kiemat import devices, noise, shaeffer, target
+
+SHAEFFER_CORNERS = ["typ_0"]
 
 
 def twoport(goal, corner_names=None, folder=None):
@@ -24,6 +26,40 @@ def twoport(goal, corner_names=None, folder=None):
     return results
 
 
+def shaeffer_route(goal, corner_names=None, folder=None):
+    """Per corner: the emitter count, Cex, Le and Lb of least F by Eq. 19, and every count's own optimum."""
+    results = {}
+    for name in corner_names or SHAEFFER_CORNERS:
+        sweep = shaeffer.emitter_sweep(goal.ic, goal.vce, name, goal.centre_hz, goal.source_ohm, folder)
+        device = sweep.device
+        results[name] = {**sweep.best.figures(), "nx": device.nx, "gm_ms": device.gm * 1e3, "beta": device.beta,
+                         "cpi_ff": device.cpi * 1e15, "cmu_ff": device.cmu * 1e15,
+                         "sweep": sweep_figures(sweep.per_count)}
+    return results
+
+
+def sweep_figures(per_count):
+    return {str(count): {"f": found.factor, "nf_db": found.nf_db, "cex_pf": found.cex * 1e12, "le_nh": found.le * 1e9,
+                         "lb_nh": found.lb * 1e9, "rb_ohm": found.rb} for count, found in per_count.items()}
+
+
+def sweep_table(figures):
+    lines = ["| Nx | F | NF | Cex | Le | Lb | rb |", "|---|---|---|---|---|---|---|"]
+    for count, entry in figures.items():
+        lines.append(f"| {count} | {entry['f']:.6f} | {entry['nf_db']:.4f} dB | {entry['cex_pf']:.3f} pF "
+                     f"| {entry['le_nh']:.3f} nH | {entry['lb_nh']:.2f} nH | {entry['rb_ohm']:.2f} ohm |")
+    return "\n".join(lines)
+
+
+def shaeffer_table(results):
+    lines = ["| corner | Nx | NF | Cex | Le | Lb | K | fT | rb |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, entry in results.items():
+        lines.append(f"| {name} | {entry['nx']} | {entry['nf_db']:.3f} dB | {entry['cex_pf']:.3f} pF "
+                     f"| {entry['le_nh']:.3f} nH | {entry['lb_nh']:.2f} nH | {entry['k']:.3f} "
+                     f"| {entry['ft_ghz']:.1f} GHz | {entry['rb_ohm']:.2f} ohm |")
+    return "\n".join(lines)
+
+
 def table(results):
     lines = ["| corner | Fmin | Yopt | Cex | Le | Cs | Lp |", "|---|---|---|---|---|---|---|"]
     for name, entry in results.items():
@@ -35,20 +71,34 @@ def table(results):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kiemat size", description=__doc__.splitlines()[0])
-    parser.add_argument("--route", choices=["twoport"], required=True)
+    parser.add_argument("--route", choices=["twoport", "shaeffer"], required=True)
     parser.add_argument("--target", default="design/lna.toml")
-    parser.add_argument("--corner", action="append", help="a corner of the limits file; repeat (default: all)")
-    parser.add_argument("-o", "--output", default="build/size/twoport.json")
+    parser.add_argument("--corner", action="append",
+                        help="a corner of the limits file; repeat (default: all for twoport, typ_0 for shaeffer)")
+    parser.add_argument("-o", "--output", help="default build/size/ROUTE.json")
     args = parser.parse_args(argv)
     try:
         goal = target.load(args.target)
-        results = twoport(goal, args.corner)
-    except (target.TargetError, devices.DeviceError, noise.EngineError) as error:
+        if args.route == "twoport":
+            results = twoport(goal, args.corner)
+            printed = table(results)
+        else:
+            results = shaeffer_route(goal, args.corner)
+            printed = shaeffer_table(results)
+    except shaeffer.EdgeError as error:
+        print(sweep_table(sweep_figures(error.per_count)))
         print(f"kiemat size: {error}", file=sys.stderr)
         return 1
-    print(table(results))
-    output = Path(args.output)
+    except (target.TargetError, devices.DeviceError, noise.EngineError, shaeffer.ShaefferError) as error:
+        print(f"kiemat size: {error}", file=sys.stderr)
+        return 1
+    print(printed)
+    if args.route == "shaeffer":
+        for name, entry in results.items():
+            print(f"\n{name}, every emitter count:")
+            print(sweep_table(entry["sweep"]))
+    output = Path(args.output or f"build/size/{args.route}.json")
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(json.dumps({"route": "twoport", "target": args.target, "freq_hz": goal.centre_hz,
+    output.write_text(json.dumps({"route": args.route, "target": args.target, "freq_hz": goal.centre_hz,
                                   "corners": results}, indent=1) + "\n")
     return 0

@@ -23,11 +23,17 @@ copies and never change. The design is described in `doc/lna.md`.
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
     make field-study  # the spirals' metal in the field solver against the model (outside CI, tens of minutes)
     make check-invariants  # the noise engine against ngspice at every corner (signoff's engine faults run it)
+    make spirals  # the spiral library: 660 candidate cells judged by signoff, then cells/spirals.csv (outside CI)
+    make report   # doc/report.md: both sizing routes with their spirals, and the worked example
 
 The sizing tool is `python -m kiemat COMMAND` with the tool venv's Python:
 
     python -m kiemat devices --nx 10 --ic 1.27e-3 --vce 0.45   # npn13G2 small-signal data per corner
     python -m kiemat size --route twoport                      # Fmin, Yopt, Cex, Le and the input match per corner
+    python -m kiemat size --route shaeffer                     # Eq. 19 of the paper over Cex and the emitter count
+    python -m kiemat example                                   # both routes on the paper's transistor
+    python -m kiemat spirals grid|table                        # the spiral library's candidates, and its table
+    python -m kiemat report                                    # writes doc/report.md
     python -m kiemat invariants                                # what make check-invariants runs
 
 `design/lna.toml` is the sizing target (band, source, supply and current budget, the input HBT's bias, area weight).
@@ -65,11 +71,11 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 |---|---|
 | `design/` | `lna.toml`, the sizing target; `lna.sized.toml`, the sized design |
 | `gen/` | schematic generator (Hdl21) and its Jinja2 fallback |
-| `cells/` | `lna.spice`, the generated schematic |
-| `layout/` | KLayout Python that draws the block |
+| `cells/` | `lna.spice`, the generated schematic; `spirals.csv`, the inductor2 geometries that pass the kit's DRC and LVS, with the model's figures |
+| `layout/` | KLayout Python that draws the block, and the spiral library's cells |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: sizing target, device data, two-port noise engine and its invariants, noise-parameter fit, extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
+| `kiemat/` | Python: sizing target, device data, two-port noise engine and its invariants, Shaeffer route, worked example, lossy input networks, sizing report, spiral library, noise-parameter fit, extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
 | `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled bench (spirals' coupling and return inductance), and Q1's operating point for the hand calculation |
-| `signoff/` | sign-off configuration, locked limits, `pending` |
+| `signoff/` | sign-off configuration, locked limits, `pending`; `spirals.toml`, the library's configuration (generated) |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |
-| `doc/` | design document, review table, and the field-solve tables of the spirals (`spiral_field*.csv`) |
+| `doc/` | design document, sizing engine, sizing report (`report.md`, generated), review table, and the field-solve tables of the spirals (`spiral_field*.csv`) |

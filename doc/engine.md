@@ -134,3 +134,84 @@ swapped the engine's Yopt has a negative conductance at every corner, which the 
   agrees within 0.03 dB.
 - fT in the table is the intrinsic gm / (2 pi (Cpi + Cmu)). At the pins |h21| f reads 122 GHz at typ_0.
 - The engine's device temperature is the corner's ambient. The HBT self-heats by about 0.8 K at this bias.
+
+## Shaeffer route
+
+The second route follows "Two different LNA optimizing techniques", Section 3 (`kiemat/shaeffer.py`). Eq. 19
+gives F of the degenerated stage with a base inductor Lb, and the input match of Eqs. 20 and 21 fixes Le and Lb.
+With Ct = m C0 + Cex (C0 = Cbe0 + Cbc0 of one unit), K = m C0 / Ct and wT = gm / (m C0) from Eqs. 22 and 23, the
+match becomes
+
+| element | value |
+|---|---|
+| Le | Rs Ct / gm |
+| Lb + Le | 1 / (w^2 Ct) |
+
+so the last term of Eq. 19 vanishes and F is a function of Cex and the multiplier m alone. gm is the whole device's
+and is held by the bias current (Eq. 24), so the unit's own gm0 is gm/m. Holding gm0 per unit instead (current
+growing with m) sends the paper's transistor to m near 1 and Le near 1.7 nH, far from Section 4.2. The square in the
+rb term of Eq. 19 is taken over the whole bracket, as printed. That form gives the paper's m = 5 and Cex 0.41 pF,
+while squaring the two terms apart gives m near 10 and Cex 0.32 pF at a small rb.
+
+With a continuous m (the paper's transistor) F is evaluated on an 81 x 40 grid (Cex 0 to 2 pF, m 1 to 40) and its
+least point is refined by L-BFGS-B inside the same bounds. An optimum closer to a bound than 1e-4 of the range is an
+error, never a result. rb0 = 0 is refused as well, because F then depends on Ct only and m is not determined.
+
+On SG13G2 the multiplier is the emitter count Nx of one npn13G2, a whole number from 1 to 10. Every count is
+characterised at the target's Ic and VCE with `kiemat.devices.characterise`, because the per-emitter figures move
+with current density: C0 falls from 13.0 fF at Nx = 1 to 5.8 fF at Nx = 10 (the diffusion part gm tau_F follows the
+current, not the emitters), while rb Nx grows from 106 to 119 ohm. Cex is optimised at each count, and the least F at
+Nx = 1 or Nx = 10 is an error that names F at the end and at its neighbour. Eq. 19 has no re (2.96 ohm at Nx = 10,
+29 ohm at Nx = 1) and takes the device at the source's temperature, and we keep it so.
+
+`python -m kiemat size --route shaeffer` runs typ_0 unless `--corner` is given and writes
+`build/size/shaeffer.json`. On 8f75eb0, with the route in the working tree, it ends with exit 1 at typ_0:
+
+| Nx | F | NF | Cex | Le | Lb | rb |
+|---|---|---|---|---|---|---|
+| 1 | 1.063665 | 0.2680 dB | 0.300 pF | 0.399 nH | 13.21 nH | 106.38 ohm |
+| 2 | 1.052119 | 0.2206 dB | 0.309 pF | 0.374 nH | 12.59 nH | 54.94 ohm |
+| 3 | 1.048163 | 0.2043 dB | 0.315 pF | 0.367 nH | 12.20 nH | 37.35 ohm |
+| 4 | 1.046244 | 0.1963 dB | 0.317 pF | 0.364 nH | 11.92 nH | 28.41 ohm |
+| 5 | 1.045176 | 0.1919 dB | 0.319 pF | 0.364 nH | 11.70 nH | 22.97 ohm |
+| 6 | 1.044545 | 0.1893 dB | 0.319 pF | 0.365 nH | 11.53 nH | 19.32 ohm |
+| 7 | 1.044168 | 0.1877 dB | 0.319 pF | 0.366 nH | 11.37 nH | 16.68 ohm |
+| 8 | 1.043952 | 0.1868 dB | 0.318 pF | 0.367 nH | 11.24 nH | 14.69 ohm |
+| 9 | 1.043842 | 0.1863 dB | 0.317 pF | 0.369 nH | 11.12 nH | 13.14 ohm |
+| 10 | 1.043807 | 0.1862 dB | 0.316 pF | 0.370 nH | 11.01 nH | 11.89 ohm |
+
+F falls with every emitter added, so the least F lies at Nx = 10, the end of the card's range, and the route gives
+no result. The fall is shallow (0.0001 dB from Nx = 9 to 10, 0.003 dB from Nx = 6). The noise of re, which Eq. 19
+leaves out, would add most at small counts. Run on the same commit one corner at a time (`--corner NAME`), typ_85,
+slow_0 and slow_85 also end at Nx = 10, while fast_0 finds Nx = 8 (NF 0.138 dB, Cex 0.281 pF, Le 0.323 nH, Lb 12.86 nH) and
+fast_85 finds Nx = 9 (NF 0.173 dB, Cex 0.279 pF, Le 0.430 nH, Lb 12.68 nH). An Lb of 11 to 13 nH on chip is what
+Section 4.4 of the paper warns about, and the two-port route stays the one laid out.
+
+## Worked example
+
+`python -m kiemat example` runs both routes on the paper's transistor (Table 2, multiplier 10) at 2.4 GHz from
+50 ohm and prints them beside the paper's figures, which it reads from `tests/fixtures/paper_table2.toml`. The
+figures are compared, never gated. The paper gives no rb, so both routes assume 10 ohm at multiplier 10, the value
+the two-port route was first run with (100 ohm per unit in Eq. 19). `--rb` changes it and `--json FILE` writes the
+figures. On 8f75eb0, with the route in the working tree:
+
+| route | figure | kiemat | paper, Section | paper, Table (ideal inductors) |
+|---|---|---|---|---|
+| two-port | Cex | 0.148 pF | 0.4 pF (4.1) | 0.42 pF (Table 3) |
+| two-port | Le | 1.035 nH | 0.9 nH (4.1) | 0.9 nH (Table 3) |
+| two-port | Cs | 0.527 pF |  | 0.78 pF (Table 3) |
+| two-port | Lp | 6.276 nH |  | 3.8 nH (Table 3) |
+| two-port | Fmin | 0.468 dB |  |  |
+| Shaeffer | Cex | 0.398 pF | 0.41 pF (4.2) | 0.41 pF (Table 4) |
+| Shaeffer | m | 4.289 | 5 (4.2) | 5 (Table 4) |
+| Shaeffer | Le | 0.507 nH | 0.53 nH (4.2) | 0.54 nH (Table 4) |
+| Shaeffer | Lb | 8.791 nH | 8.4 nH (4.2) | 8.4 nH (Table 4) |
+| Shaeffer | NF | 0.390 dB |  |  |
+
+Section 4.2 is reproduced only with a small rb. With `--rb 1.5` the Shaeffer route gives m = 4.998, Cex 0.408 pF,
+Le 0.531 nH and Lb 8.346 nH. From 0.5 to 2 ohm m stays within 0.1 of 5 and Cex, Le and Lb within 2%
+(`tests/test_example.py`), and m falls to 4.50 at 7.5 ohm. So the paper's own run of Eq. 19 most likely had rb near
+zero. We keep 10 ohm for both routes, because no rb brings the two-port route to Section 4.1 (1.5 ohm gives Cex
+0.385 pF but Le 0.488 nH) and the cause there is the placement of Cex, as explained under Engine. The NF of
+the Shaeffer route and the Fmin of the two-port route should not be compared, because Eq. 19 is analytic only by
+neglecting Cbc (Section 3) and is taken at the match of Eqs. 20 and 21 rather than at Yopt.

@@ -157,11 +157,21 @@ conversion (140 um gives 140.040 um at w = 8 um and three turns, per the deck's 
 The PCell raises any d below its least inner diameter to that minimum without a warning, and that minimum is off
 the 10 nm grid and fails the kit's DRC, so the model refuses such a d.
 
-A grid of candidate spirals (w of 6 to 12 um, 2 to 4 turns, d of 60 to 200 um in 20 um steps, s = 2.1 um) was
-drawn cell by cell and run through the kit's DRC (full rules less density). Every candidate whose d is at or
-above the PCell minimum came out clean as long as its cell stays within 400 um. The three spirals of the block
-are not all on that grid (Lp and Lc use d of 170 and 190 um, Lc five turns). They are judged in the block by
-signoff's drc, which passes. The model gives them these figures (`kiemat.spiral.Spiral` at 2.44 GHz):
+The spiral library (`make spirals`) draws a grid of candidates, each in a cell of its own, with the same code
+that draws the block's spirals, and a ptap1 as the substrate port. The grid takes w of 4, 6, 8, 10 and 12 um,
+s of 2.0, 2.1 and 3.0 um, one to six turns, and d from the PCell's least value (rounded up to 10 um) to 240 um in
+20 um steps, 660 cells in all. `signoff run signoff/spirals.toml --only drc,lvs` judges them with the kit's decks,
+and `python -m kiemat spirals table` keeps the clean ones in `cells/spirals.csv` with the model's figures. On
+8f75eb0, 464 of the 660 passed. LVS passed every cell, and the d that the deck reported equals the model's
+`deck_d` for all 464. DRC refused two groups:
+
+| rule | cells | what it means for the design |
+|---|---|---|
+| TM2.b (TopMetal2 space 2.0 um) | 170 | s = 2.0 um fails on the lower diagonals, where the PCell's rounding leaves a few nm under 2.0 um, in every spiral of three or more turns and in 42 of 44 with two. Only s = 2.1 um and up is usable |
+| GFil.i (GatPoly no-fill area at most 400 um) | 37 | the IND marker blocks fill, so a cell wider than 400 um fails (least refused 401.1 um, largest clean 398.1 um). That caps the outer diameter near 338 um |
+
+The library ends at 19 nH (six turns). The three spirals of the block are rows of the table, and they are
+judged again in the block by signoff's drc. The model gives them these figures (`kiemat.spiral.Spiral` at 2.44 GHz):
 
 | spiral | L | R at 27 / 85 C | Q at 27 / 85 C | cell | d_deck |
 |---|---|---|---|---|---|
