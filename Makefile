@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report size bias lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
 
 lna: netlist gds extract
 
@@ -108,6 +108,15 @@ spirals-gds: spirals-grid
 spirals: spirals-gds
 	signoff run signoff/spirals.toml --only drc,lvs; test $$? -le 1
 	$(PYTHON) -m kiemat spirals table
+
+# area search: device grid at every corner, then optuna and the polish (about 10 minutes)
+size: $(VENVS)/tool/.done
+	$(PYTHON) -m kiemat.area devices --workers 4
+	$(PYTHON) -m kiemat.area search
+
+# the bias model of the search from the sized design's operating point at every corner
+bias: $(VENVS)/tool/.done
+	$(PYTHON) -m kiemat.area bias
 
 # both sizing routes on SG13G2 with their spirals, and the worked example
 report: $(VENVS)/tool/.done

@@ -175,3 +175,76 @@ checks, the field solver and the area search) and stand in ``signoff/pending`` t
        sweep stops at 40 GHz and where mu sits at 1 only because the block is lossless.
      - rows mu_min and coupled_mu_min; ``tests/test_benches.py`` (mu against the closed form, at its limit),
        ``tests/test_partial.py``, ``tests/test_returns.py``
+
+Review of the area-search plan
+------------------------------
+
+One reviewer read the specification, the architecture and the plan of the search (``doc/area.md``, Engine and
+Search) and nothing else, while the first search was running. Numbers marked "rough model" are the reviewer's own
+hybrid-pi sums, not ngspice. The recorded run of the search (``doc/area.md``, First run) shows A1 and A2 on
+ngspice and in its choice. None of the fixes is built yet, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - Stability is not a constraint, while R_L and R_b2 are free and a larger R_L buys gain. Rough model with
+       a 0.5 nH VSS lead: R_L of 20.8 kohm gives mu 0.972 near 10.7 GHz and 2.08 kohm gives 1.01, and both meet
+       every in-band target. The first run's least area took R_L at 70 um (about 18 kohm).
+     - high
+     - Add the package leads to the engine and hold mu from 0.1 to 40 GHz at the lead combinations of the mu
+       rows, with a margin above 1 GHz, for trials that meet the in-band targets; add the mu bench to the
+       ngspice confirmation.
+     - ``kiemat:area_stability``
+   * - A2
+     - Idd follows the first cut's reference current and has no margin, while the least area sits on the
+       2.0 mA target. With two Q1 instances of Nx = 8 the reference branch carries more current than the model
+       holds: the first run's least-area trial reads 2.00 mA at fast_85 in the search and 2.08 mA in ngspice.
+     - high
+     - Model the mirror per trial (emitter ratio, R_ref, Le's DC resistance) from an op table of the bias path,
+       and keep 0.1 mA of margin.
+     - ``kiemat:area_bias``
+   * - A3
+     - Lp and Le sit 25.7 um apart, where the rough model gives k of about 0.034, and the returns add
+       inductance. A design at -12 dB S11 ended at -9.8 dB with 0.09 nH of mutual and 0.2 nH of return, and
+       S21 fell 1.1 dB, past the 1 dB margin.
+     - medium
+     - Put the spirals' mutual inductance from the placement model and an estimate of the returns in the
+       engine, as the coupled bench does, and run the coupled bench on the best trials.
+     - ``kiemat:area_coupling``
+   * - A4
+     - The 0.3 dB NF margin is mostly spent before layout: the engine reads up to 0.10 dB under ngspice at the
+       slow corners, and 1 ohm of wiring in Lp's loop adds about 0.17 dB. The first cut lost 2.2 to 3.7 dB to
+       its wiring after extraction.
+     - medium
+     - Add the rbp term to the engine so that it reads as ngspice, and take the margin from the extracted
+       block once the returns are wide and short.
+     - ``kiemat:area_margin``
+   * - A5
+     - An index into the table sorted by L is no smooth variable: neighbouring rows jump in Q and area, so TPE
+       learns little from it.
+     - medium
+     - Changed before the recorded run, after the index form had found no trial that met every target in
+       2350 trials and was stopped: each spiral is chosen by a continuous L, a width and a space, and the row
+       of nearest L with those is taken. The recorded run still found none, and a Nelder-Mead polish of the ten
+       nearest trials was needed (``doc/area.md``).
+     - ``tests/test_area.py``; ``kiemat:area_search``
+   * - A6
+     - The objective sums the spiral cells, and the core box places only the IND markers, with no room for a
+       75 um C1 or two Q1 instances and no margin on the core_area row.
+     - medium
+     - Place the MIM, HBT and bias footprints in the placement model and keep a margin on core_area. The
+       objective stays the summed spiral cells, which the issue asks for, with the placed box as a constraint.
+     - ``kiemat:area_placement``
+   * - A7
+     - Ccs is scaled per emitter, while the card scales it as (Nx/4)^0.8, 10% low at Nx = 6; Q1's VCE and R_B
+       are held while Nx and Ic change.
+     - low
+     - Characterise at the VCE that each corner and current imply, and read Ccs per emitter count.
+     - ``kiemat:area_bias``

@@ -6,6 +6,8 @@ COMMANDS = {
     "devices": ("kiemat.devices", "npn13G2 small-signal data per corner"),
     "spirals": ("kiemat.spirals", "the inductor2 candidate grid, and the table of those judged clean"),
     "size": ("kiemat.size", "the input stage by the two-port or the Shaeffer route"),
+    "area": ("kiemat.area", "the area search: bias model, device grid, optuna search and polish"),
+    "confirm": ("kiemat.confirm", "the amplifier engine against ngspice on a schematic at every corner"),
     "invariants": ("kiemat.invariants", "the engine against ngspice at every corner"),
     "report": ("kiemat.report", "doc/report.md: both routes on SG13G2 with their spirals, and the worked example"),
     "example": ("kiemat.example", "both routes on the paper's transistor beside the paper's figures"),

@@ -1,0 +1,2 @@
+# bias model with no corner
+[corners]

@@ -1,0 +1,116 @@
+"""Area search: objective, constraints, worst corners, bad inputs and a repeatable seed, on stand-in device data."""
+
+from pathlib import Path
+
+import pytest
+
+from kiemat import area, spirals
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def point(ic):
+    # an npn13G2 of Nx = 10 near 1 mA at 27 C, gm following Ic
+    return {"ic": ic, "gm": ic / 0.0259 * 0.95, "gpi": ic / 0.0259 / 600, "cpi": 38e-15, "cmu": 20e-15,
+            "rb": 12.0, "re": 3.0, "ib": ic / 600, "temp": 27.0}
+
+
+def stand_in():
+    currents = [value * 1e-3 for value in area.CURRENTS_MA]
+    corner = {"q1": {str(nx): [point(ic) for ic in currents] for nx in area.EMITTERS},
+              "q2": [point(ic) for ic in currents], "mim": [1.5e-15, 0.0], "rppd": [260.0, 0.0]}
+    bias = {"typ_27": {"ratio": 1.0, "rest_ma": 0.25, "q1_vce": 0.4, "q2_vce": 1.1, "ccs_per_emitter": 8e-16}}
+    return {"typ_27": corner}, bias, {"c2": 3e-12, "r_b": 2e3, "r_cas": 12e3}
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return {row["cell"]: row for row in spirals.load(ROOT / spirals.TABLE)}
+
+
+def first_cut(ic_ma=1.3):
+    return area.Choice("spiral_w8u_s2u1_d170u_n4", "spiral_w6u_s2u1_d100u_n3", "spiral_w8u_s2u1_d190u_n5",
+                       23.3, 14.6, 60.0, 13.8, 21.6, 4.0, 10, 1, ic_ma)
+
+
+def test_objective_is_the_sum_of_three_cells(rows):
+    grid, bias, fixed = stand_in()
+    result = area.evaluate(first_cut(), rows, grid, bias, fixed)
+    # 306.68^2 + 204.46^2 + 346.90^2 um2, the first cut's cells
+    assert result["area_um2"] == pytest.approx(306.68 ** 2 + 204.46 ** 2 + 346.90 ** 2, rel=1e-6, abs=0)
+    assert result["area_um2"] == pytest.approx(256196.1, rel=1e-5, abs=0)
+    assert result["core_um2"] > result["area_um2"]
+
+
+def test_supply_current_scales_with_the_corner(rows):
+    grid, bias, fixed = stand_in()
+    bias["typ_27"]["ratio"] = 1.1
+    result = area.evaluate(first_cut(1.0), rows, grid, bias, fixed)
+    assert result["corners"]["typ_27"]["idd_ma"] == pytest.approx(1.1 + 0.25, rel=1e-12, abs=0)
+
+
+def corners(first, second, key):
+    base = {"nf_db": 2.0, "s21_min_db": 14.0, "s11_max_db": -12.0, "s22_max_db": -5.0, "idd_ma": 1.5}
+    return {"a": {**base, key: first}, "b": {**base, key: second}}
+
+
+@pytest.mark.parametrize("key, low, high, worst", [
+    ("nf_db", 2.1, 2.6, "high"), ("s21_min_db", 12.5, 13.5, "low"), ("s11_max_db", -14.0, -11.0, "high"),
+    ("s22_max_db", -9.0, -4.0, "high"), ("idd_ma", 1.6, 1.9, "high")])
+def test_worst_corner_in_both_orders(key, low, high, worst):
+    wanted = high if worst == "high" else low
+    for first, second in ((low, high), (high, low)):
+        found = area.worst_of(corners(first, second, key))[key]
+        assert found[0] == wanted
+        assert found[1] == ("a" if first == wanted else "b")
+
+
+def result(nf=2.0, s21=14.0, s11=-13.0, idd=1.5, core=300000.0):
+    worst = {"nf_db": (nf, "a"), "s21_min_db": (s21, "a"), "s11_max_db": (s11, "a"), "s22_max_db": (-5.0, "a"),
+             "idd_ma": (idd, "a")}
+    return {"worst": worst, "core_um2": core}
+
+
+@pytest.mark.parametrize("index, inside, past", [
+    (0, dict(nf=2.69), dict(nf=2.71)),
+    (1, dict(s21=13.01), dict(s21=12.99)),
+    (2, dict(s11=-12.01), dict(s11=-11.99)),
+    (3, dict(idd=1.99), dict(idd=2.01)),
+    (4, dict(core=349000.0), dict(core=351000.0)),
+])
+def test_each_target_just_inside_and_just_past(index, inside, past):
+    assert area.violations(result(**inside))[index] < 0
+    assert area.violations(result(**past))[index] > 0
+    assert all(value < 0 for value in area.violations(result(**inside)))
+
+
+def test_interpolation_and_its_grid():
+    points = [point(1e-3), point(2e-3)]
+    middle = area.interpolate(points, 2 ** 0.5 * 1e-3)
+    assert middle["gm"] == pytest.approx((point(1e-3)["gm"] + point(2e-3)["gm"]) / 2, rel=1e-12, abs=0)
+    for outside in (0.99e-3, 2.01e-3):
+        with pytest.raises(area.SearchError, match="outside the device grid"):
+            area.interpolate(points, outside)
+
+
+@pytest.mark.parametrize("case, message", [("bias_garbled.toml", "rest_ma"), ("bias_missing.toml", "q2_vce"),
+                                           ("bias_empty.toml", "no \\[corner"), ("none.toml", "No such file")])
+def test_bad_bias_fails(case, message):
+    with pytest.raises(area.SearchError, match=message):
+        area.read_bias(CASES / case)
+
+
+def test_missing_spiral_table_fails(tmp_path):
+    with pytest.raises(spirals.LibraryError):
+        spirals.load(tmp_path / "spirals.csv")
+    with pytest.raises(spirals.LibraryError):
+        spirals.load(CASES / "spirals_garbled.csv")
+
+
+def test_same_seed_same_best(rows):
+    grid, bias, fixed = stand_in()
+    runs = [area.search(rows, grid, bias, fixed, trials=25, seed=7) for _ in range(2)]
+    first, second = ([trial.params for trial in study.trials] for study in runs)
+    assert first == second
+    assert [trial.value for trial in runs[0].trials] == [trial.value for trial in runs[1].trials]

@@ -25,6 +25,8 @@ copies and never change. The design is described in `doc/lna.md`.
     make check-invariants  # the noise engine against ngspice at every corner (signoff's engine faults run it)
     make spirals  # the spiral library: 660 candidate cells judged by signoff, then cells/spirals.csv (outside CI)
     make report   # doc/report.md: both sizing routes with their spirals, and the worked example
+    make size     # the area search: device grid, optuna and the polish (about 10 minutes, build/area/search.json)
+    make bias     # design/bias.toml, the search's bias model, from the sized design's operating point
 
 The sizing tool is `python -m kiemat COMMAND` with the tool venv's Python:
 
@@ -34,6 +36,7 @@ The sizing tool is `python -m kiemat COMMAND` with the tool venv's Python:
     python -m kiemat example                                   # both routes on the paper's transistor
     python -m kiemat spirals grid|table                        # the spiral library's candidates, and its table
     python -m kiemat report                                    # writes doc/report.md
+    python -m kiemat confirm                                   # the amplifier engine against ngspice, six corners
     python -m kiemat invariants                                # what make check-invariants runs
 
 `design/lna.toml` is the sizing target (band, source, supply and current budget, the input HBT's bias, area weight).
@@ -69,13 +72,13 @@ the plan that is not built yet. CI (`.ci/run`) runs `make test` and prints that 
 
 | path | contents |
 |---|---|
-| `design/` | `lna.toml`, the sizing target; `lna.sized.toml`, the sized design |
+| `design/` | `lna.toml`, the sizing target; `lna.sized.toml`, the sized design; `bias.toml`, the search's bias model (generated) |
 | `gen/` | schematic generator (Hdl21) and its Jinja2 fallback |
 | `cells/` | `lna.spice`, the generated schematic; `spirals.csv`, the inductor2 geometries that pass the kit's DRC and LVS, with the model's figures |
 | `layout/` | KLayout Python that draws the block, and the spiral library's cells |
 | `models/` | `inductor2.lib`, the project's spiral model |
-| `kiemat/` | Python: sizing target, device data, two-port noise engine and its invariants, Shaeffer route, worked example, lossy input networks, sizing report, spiral library, noise-parameter fit, extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
+| `kiemat/` | Python: sizing target, device data, two-port noise engine and its invariants, Shaeffer route, worked example, lossy input networks, amplifier engine, placement model and area search, sizing report, spiral library, noise-parameter fit, extraction post-processing, spiral model, spiral field solve, spiral coupling, ngspice runner, return-path resistance and partial inductance, temper scan |
 | `benches/` | ngspice benches `op`, `sp`, `noise`, the coupled bench (spirals' coupling and return inductance), and Q1's operating point for the hand calculation |
 | `signoff/` | sign-off configuration, locked limits, `pending`; `spirals.toml`, the library's configuration (generated) |
 | `tests/` | pytest; `cases/` own inputs, `fixtures/` inputs taken from elsewhere, `faults/` deliberate-bug patches |
-| `doc/` | design document, sizing engine, sizing report (`report.md`, generated), review table, and the field-solve tables of the spirals (`spiral_field*.csv`) |
+| `doc/` | design document, sizing engine, sizing report (`report.md`, generated), area search (`area.md`), review table, and the field-solve tables of the spirals (`spiral_field*.csv`) |

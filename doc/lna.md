@@ -99,6 +99,32 @@ On the output, Lc at 9.7 nH has a reactance of 149 ohm at 2.44 GHz and a paralle
 45 fF to ground, and a first trim capacitor of 39 fF (Ct) was removed once the extraction showed that wiring.
 The schematic alone is therefore tuned slightly high, and its figures below are a little off at the fast corners.
 
+### rbp noise in ngspice's VBIC
+
+ngspice's VBIC noise routine puts the thermal noise of rbp, the base resistance of the parasitic PNP, between
+the internal and external emitter nodes, the pair that re uses, with rbp's own conductance. The resistor itself
+sits between the parasitic base node and the extrinsic collector. In `vbicnoise.c` of the ngspice development
+tree (gatk555/ngspice at 93c6b99, version 44+, and imr/ngspice at 43dacbc and 0b6a557) the VBICRBPNOIZ source
+is stamped on VBICemitEINode and VBICemitNode, while `vbicload.c` takes Vrbp between VBICbaseBPNode and
+VBICcollCXNode. We could not read the release source of ngspice 45, but the installed ngspice 45 behaves exactly
+as that code does.
+
+The run that shows it is one npn13G2 (Nx = 10, Ic 1.27 mA, VCE 0.45 V, 85 C, 50 ohm source) with copies of the
+card in which re and rbp are scaled. The rbp and re terms of `.noise` keep the power ratio re/rbp to five
+digits in every variant, and scaling re alone by 4 moves the rbp term by +9.95 dB with rbp unchanged.
+
+| card | rbp | re | rbp term / re term (power) | NF | NF without the rbp term |
+|---|---|---|---|---|---|
+| kit | 2.2 ohm | 2.645 ohm | 1.2025 | 2.497 dB | 2.301 dB |
+| rbp x 4 | 8.8 ohm | 2.645 ohm | 0.3006 | 2.351 dB | 2.301 dB |
+| re x 4 | 2.2 ohm | 10.58 ohm | 4.8100 | 4.988 dB | 2.779 dB |
+
+So the finding is confirmed. The misplaced term adds 0.20 dB to that single device's NF. Placed where rbp is,
+behind about 19 fF of Cbep and Cbcp, a stand-in noisy resistor gives a term 37 dB lower, about 0.0001 dB of NF.
+The NF rows are judged as ngspice computes them, so the term stays in every figure of this document and of
+signoff. The amplifier engine of the area search has no rbp, which is one reason it reads 0.02 to 0.10 dB
+under ngspice (Area search).
+
 ## Spiral model
 
 Every inductor is the kit's inductor2 PCell. It draws a symmetric octagonal spiral of nr_r turns on TopMetal2, w
