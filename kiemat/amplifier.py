@@ -15,10 +15,12 @@ LOAD_OHM = 50.0
 
 @dataclasses.dataclass(frozen=True)
 class Transistor(noise.Transistor):
-    """The input-stage device data with ccs, the collector-substrate capacitance, and the parallel instances."""
+    """The input-stage device data with ccs, the collector-substrate capacitance, the parallel instances, and
+    rbp, whose thermal noise ngspice 45's VBIC puts across re (design document, rbp noise in ngspice's VBIC)."""
 
     ccs: float = 0.0
     instances: int = 1
+    rbp: float = math.inf
 
     def __post_init__(self):
         super().__post_init__()
@@ -26,11 +28,13 @@ class Transistor(noise.Transistor):
             raise EngineError(f"ccs = {self.ccs!r}")
         if self.instances not in (1, 2):
             raise EngineError(f"instances = {self.instances!r}: one or two")
+        if not self.rbp > 0:
+            raise EngineError(f"rbp = {self.rbp!r}")
 
     @classmethod
-    def from_device(cls, device, ccs, instances=1):
+    def from_device(cls, device, ccs, instances=1, rbp=math.inf):
         return cls(device.gm, device.gpi, device.cpi, device.cmu, device.rb, device.re, device.ic, device.ib,
-                   device.temp, ccs, instances)
+                   device.temp, ccs, instances, rbp)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -106,6 +110,7 @@ def hbt(nodes, name, device, base, collector, emitter, omega):
     nodes.transconductance(collector, inner_emitter, inner_base, inner_emitter, count * device.gm)
     nodes.noise(inner_base, inner_emitter, 2 * CHARGE * count * device.ib)
     nodes.noise(collector, inner_emitter, 2 * CHARGE * count * device.ic)
+    nodes.noise(inner_emitter, emitter, 4 * BOLTZMANN * (device.temp + CELSIUS) * count / device.rbp)
 
 
 def spiral(nodes, spiral_model, plus, minus, freq, temp):

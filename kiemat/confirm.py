@@ -114,6 +114,14 @@ def spiral_of(table):
     return Spiral(table["w"], table["s"], table["d"], table["nr_r"])
 
 
+def rbp(nx, corner):
+    """rbp of the card at Nx; it has no temperature coefficient."""
+    parameters = devices.card(int(nx), corner)
+    if "rbp" not in parameters:
+        raise ConfirmError("the npn13G2 card has no rbp")
+    return parameters["rbp"]
+
+
 def design_at(sized, corner, netlist, folder):
     """The engine's design for a schematic at a corner: its bias from an ngspice op of the schematic."""
     folder = Path(folder)
@@ -129,7 +137,8 @@ def design_at(sized, corner, netlist, folder):
         cs=mim("cs"), cex=mim("cex") if "cex" in sized else 0.0, c1=mim("c1"), cout=mim("cout"), c2=mim("c2"),
         r_l=rppd("r_l"), r_b=rppd("r_b"), r_b2=rppd("r_b2"), r_cas=rppd("r_cas"),
         lp=spiral_of(sized["lp"]), le=spiral_of(sized["le"]), lc=spiral_of(sized["lc"]),
-        q1=amplifier.Transistor.from_device(q1, bias["q1_ccs"]), q2=amplifier.Transistor.from_device(q2, bias["q2_ccs"]),
+        q1=amplifier.Transistor.from_device(q1, bias["q1_ccs"], rbp=rbp(sized["q1"]["nx"], corner)),
+        q2=amplifier.Transistor.from_device(q2, bias["q2_ccs"], rbp=rbp(sized["q2"]["nx"], corner)),
         temp=corner.temp)
 
 

@@ -69,3 +69,21 @@ def test_first_cut_against_ngspice(tmp_path):
     assert engine.s11_max_db == pytest.approx(spice.s11_max_db, abs=1.0)
     # a factor of 2 in the noise or a lost 6 dB of gain would show
     assert abs(10 * math.log10(2 * 10 ** (engine.nf_db / 10) - 1) - spice.nf_db) > 0.3
+
+
+def stand_in_design(rbp):
+    from kiemat.spiral import Spiral
+
+    device = amplifier.Transistor(0.05, 8e-5, 38e-15, 20e-15, 12.0, 3.0, 1.3e-3, 1.3e-6, 27.0, 8e-15, 1, rbp)
+    return amplifier.Design(cs=0.8e-12, cex=0.3e-12, c1=5e-12, cout=0.3e-12, c2=3e-12, r_l=5e3, r_b=2e3, r_b2=1e3,
+                            r_cas=12e3, lp=Spiral(8, 2.1, 170, 4), le=Spiral(6, 2.1, 100, 3),
+                            lc=Spiral(8, 2.1, 190, 5), q1=device, q2=device, temp=27.0)
+
+
+def test_rbp_noise_is_thermal_and_scales_as_one_over_rbp():
+    # ngspice's VBIC puts rbp's 4kT/rbp across re: the excess noise factor doubles when rbp halves
+    without = amplifier.noise_factor(stand_in_design(math.inf), F0)
+    once = amplifier.noise_factor(stand_in_design(2.2), F0) - without
+    twice = amplifier.noise_factor(stand_in_design(1.1), F0) - without
+    assert once > 0
+    assert twice == pytest.approx(2 * once, rel=1e-9, abs=0)

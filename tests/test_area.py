@@ -19,7 +19,8 @@ def point(ic):
 def stand_in():
     currents = [value * 1e-3 for value in area.CURRENTS_MA]
     corner = {"q1": {str(nx): [point(ic) for ic in currents] for nx in area.EMITTERS},
-              "q2": [point(ic) for ic in currents], "mim": [1.5e-15, 0.0], "rppd": [260.0, 0.0]}
+              "q2": [point(ic) for ic in currents], "mim": [1.5e-15, 0.0], "rppd": [260.0, 0.0],
+              "rbp": {str(nx): 2.2 * 10 / nx for nx in (*area.EMITTERS, 10)}}
     bias = {"typ_27": {"ratio": 1.0, "rest_ma": 0.25, "q1_vce": 0.4, "q2_vce": 1.1, "ccs_per_emitter": 8e-16}}
     return {"typ_27": corner}, bias, {"c2": 3e-12, "r_b": 2e3, "r_cas": 12e3}
 
@@ -114,3 +115,41 @@ def test_same_seed_same_best(rows):
     first, second = ([trial.params for trial in study.trials] for study in runs)
     assert first == second
     assert [trial.value for trial in runs[0].trials] == [trial.value for trial in runs[1].trials]
+
+
+def test_schematic_of_a_trial(rows, tmp_path):
+    text = area.schematic(first_cut(area.FIRST_CUT_IC_MA), rows)
+    assert "XQ1 mid base1 e1 VSS npn13G2 Nx=10\n" in text and "XQ1B" not in text
+    assert "XRREF VCC ref VSS rppd w=1u l=14.10u" in text
+    assert "XLP base1 vb1 VSS inductor2 w=8u s=2.1u d=170.078u nr_r=4" in text
+    assert "XCS RFIN base1 cap_cmim w=23.30u l=23.30u" in text
+    # two instances of Nx = 8 at twice the current: R_ref 14.1 x 1.6 / 2
+    doubled = area.schematic(area.Choice(*list(first_cut(2 * area.FIRST_CUT_IC_MA).__dict__.values())[:9], 8, 2,
+                                         2 * area.FIRST_CUT_IC_MA), rows)
+    assert "XQ1B mid base1 e1 VSS npn13G2 Nx=8" in doubled and "l=11.28u" in doubled
+    base = tmp_path / "lna.spice"
+    base.write_text("* no Q1 here\n.subckt lna RFIN RFOUT VCC VSS\n.ends\n")
+    with pytest.raises(area.SearchError, match="no single line"):
+        area.schematic(first_cut(), rows, base)
+
+
+def test_confirmation_misses(rows, tmp_path):
+    grid, bias, fixed = stand_in()
+    choice = first_cut()
+    result = area.evaluate(choice, rows, grid, bias, fixed)
+    engine = result["corners"]["typ_27"]
+
+    def simulate(job):
+        # ngspice 0.2 dB over on NF and 5 dB deeper in S11, where the match is deep
+        label, text, folder = job
+        assert "XQ1 mid base1 e1 VSS npn13G2 Nx=10" in text
+        return label, {"typ_27": {**engine, "nf_db": engine["nf_db"] + 0.2, "s11_max_db": -30.0}}
+
+    deep = dict(result, corners={"typ_27": {**engine, "s11_max_db": -25.0}})
+    deep["worst"] = area.worst_of(deep["corners"])
+    table = area.confirm_trials([("one", choice, deep)], rows, folder=tmp_path / "confirm", simulate=simulate)
+    misses = table[0]["misses"]
+    assert misses["nf_db"] == pytest.approx(0.2, abs=1e-9) and misses["worst_nf_db"] == pytest.approx(0.2, abs=1e-9)
+    assert misses["s11_max_db"] == pytest.approx(5.0, abs=1e-9)
+    # both readings under -20 dB: no shallow miss
+    assert misses["s11_shallow_db"] == 0.0
