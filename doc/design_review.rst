@@ -182,7 +182,7 @@ Review of the area-search plan
 One reviewer read the specification, the architecture and the plan of the search (``doc/area.md``, Engine and
 Search) and nothing else, while the first search was running. Numbers marked "rough model" are the reviewer's own
 hybrid-pi sums, not ngspice. The recorded run of the search (``doc/area.md``, First run) shows A1 and A2 on
-ngspice and in its choice. None of the fixes is built yet, and each stands in ``signoff/pending``.
+ngspice and in its choice. Only the rbp term of A4 and the spiral variable of A5 are built. The rest stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ ngspice and in its choice. None of the fixes is built yet, and each stands in ``
    * - A1
      - Stability is not a constraint, while R_L and R_b2 are free and a larger R_L buys gain. Rough model with
        a 0.5 nH VSS lead: R_L of 20.8 kohm gives mu 0.972 near 10.7 GHz and 2.08 kohm gives 1.01, and both meet
-       every in-band target. The first run's least area took R_L at 70 um (about 18 kohm).
+       every in-band target. The polished trials of the recorded run took R_L at its 80 um top (about 21 kohm).
      - high
      - Add the package leads to the engine and hold mu from 0.1 to 40 GHz at the lead combinations of the mu
        rows, with a margin above 1 GHz, for trials that meet the in-band targets; add the mu bench to the
@@ -205,7 +205,7 @@ ngspice and in its choice. None of the fixes is built yet, and each stands in ``
    * - A2
      - Idd follows the first cut's reference current and has no margin, while the least area sits on the
        2.0 mA target. With two Q1 instances of Nx = 8 the reference branch carries more current than the model
-       holds: the first run's least-area trial reads 2.00 mA at fast_85 in the search and 2.08 mA in ngspice.
+       holds: the recorded run's polished trials read 2.00 mA at fast_85 in the search and 2.12 to 2.14 mA in ngspice.
      - high
      - Model the mirror per trial (emitter ratio, R_ref, Le's DC resistance) from an op table of the bias path,
        and keep 0.1 mA of margin.
@@ -223,8 +223,8 @@ ngspice and in its choice. None of the fixes is built yet, and each stands in ``
        slow corners, and 1 ohm of wiring in Lp's loop adds about 0.17 dB. The first cut lost 2.2 to 3.7 dB to
        its wiring after extraction.
      - medium
-     - Add the rbp term to the engine so that it reads as ngspice, and take the margin from the extracted
-       block once the returns are wide and short.
+     - The rbp term is now in the engine, which reads 0.02 to 0.03 dB over ngspice on the first cut. The
+       margin is still to be taken from the extracted block once the returns are wide and short.
      - ``kiemat:area_margin``
    * - A5
      - An index into the table sorted by L is no smooth variable: neighbouring rows jump in Q and area, so TPE

@@ -15,19 +15,21 @@ VSS and the bias nodes behind C1 and C2 are AC ground, as in the benches with no
 50 ohm source at 290 K into a noiseless 50 ohm load, as the noise bench measures it, and S from the nodal matrix
 with both ports terminated in 50 ohm.
 
-The engine was held against ngspice on the first cut (`python -m kiemat.confirm`, the schematic's own bias from
-an op run, element values of the MIM and rppd from a small run at the corner, on 3800e92 with the engine in the
-working tree). It reads 0.02 to 0.10 dB under ngspice on NF, which is about the rbp term that ngspice 45's VBIC
-puts across the emitter resistance (design document, rbp noise in ngspice's VBIC).
+The noise of rbp, which ngspice 45's VBIC puts across re (design document, rbp noise in ngspice's VBIC), is
+added there too, with the card's rbp at the emitter count, so that the engine reads NF as the rows are judged.
+
+The engine was held against ngspice on the first cut (`python -m kiemat confirm`, the schematic's own bias from
+an op run, element values of the MIM and rppd from a small run at the corner, on 53b993c with the rbp term in
+the working tree). Without the rbp term it read 0.02 to 0.10 dB under ngspice, and with it 0.02 to 0.03 dB over.
 
 | corner | NF engine | NF ngspice | S21 engine | S21 ngspice | S11 max engine | S11 max ngspice | S22 max engine | S22 max ngspice |
 |---|---|---|---|---|---|---|---|---|
-| typ_0 | 1.64 | 1.69 | 14.42 | 14.35 | -8.30 | -8.63 | -1.62 | -1.73 |
-| typ_85 | 2.54 | 2.58 | 12.99 | 12.91 | -10.78 | -11.18 | -2.02 | -2.13 |
-| slow_0 | 1.72 | 1.82 | 15.48 | 15.34 | -9.31 | -9.63 | -2.59 | -2.80 |
-| slow_85 | 2.65 | 2.74 | 13.75 | 13.60 | -10.68 | -10.88 | -3.23 | -3.45 |
-| fast_0 | 1.67 | 1.69 | 12.68 | 12.66 | -6.09 | -6.27 | -1.01 | -1.06 |
-| fast_85 | 2.58 | 2.59 | 11.51 | 11.48 | -7.79 | -8.01 | -1.25 | -1.31 |
+| typ_0 | 1.72 | 1.69 | 14.42 | 14.35 | -8.30 | -8.63 | -1.62 | -1.73 |
+| typ_85 | 2.61 | 2.58 | 12.99 | 12.91 | -10.78 | -11.18 | -2.02 | -2.13 |
+| slow_0 | 1.85 | 1.82 | 15.48 | 15.34 | -9.31 | -9.63 | -2.59 | -2.80 |
+| slow_85 | 2.77 | 2.74 | 13.75 | 13.60 | -10.68 | -10.88 | -3.23 | -3.45 |
+| fast_0 | 1.71 | 1.69 | 12.68 | 12.66 | -6.09 | -6.27 | -1.01 | -1.06 |
+| fast_85 | 2.62 | 2.59 | 11.51 | 11.48 | -7.79 | -8.01 | -1.25 | -1.31 |
 
 All figures in dB, S21 the least and S11 and S22 the greatest from 2.40 to 2.48 GHz.
 
@@ -72,33 +74,63 @@ inside them. `make size` runs the device grid, the search and the polish.
 
 ## First run
 
-`make size` on 3800e92 with the search in the working tree: 3000 trials in 376 s of CPU on one core, no trial
-met every target, and five of the ten polished trials did. The whole run took 7 min 40 s. One trial of the engine
-(six corners, NF at 2.44 GHz and S at 9 band points) takes 23 ms. The ngspice confirmation of the same point
-(op, sp and noise benches at six corners, the sp bench with its 0.1 to 40 GHz sweep as well) took 6.4 s, about
-280 times as long. The sampler found no feasible trial, so there is no trial count at which its best area stopped improving.
+`make size` with the code of 4368a29 (seed 1, 3000 trials): the sampler took 359 s of CPU on one core and
+found no trial that meets every target, and none of the ten polished trials does either. The whole run took
+about 13 minutes with four ngspice workers for the confirmation. One engine trial (six corners, NF at 2.44 GHz
+and S at 9 band points) takes 23 ms, and the ngspice confirmation of one point (op, sp and noise benches at six
+corners, the sp bench with its 0.1 to 40 GHz sweep as well) took 6.4 s, about 280 times as long. Since no trial
+was feasible, there is no trial count at which the best area stopped improving.
 
-| polished from trial | spiral cells | core (model) | worst NF | worst S21 | worst S11 | worst Idd |
-|---|---|---|---|---|---|---|
-| 2519 | 245341 um2 | 307411 um2 | 2.67 dB slow_85 | 13.03 dB slow_85 | -12.03 dB fast_0 | 2.00 mA fast_85 |
+The polished trial that misses least, from trial 2893, has 225458 um2 of spiral cells (12% under the first cut's
+256196 um2) and a placed core of 301960 um2 in the model. It takes Lp w 6, s 3.0, d 130 um, 4 turns; Le w 12,
+s 2.1, d 130 um, 2 turns; Lc w 4, s 3.0, d 180 um, 6 turns; Cs 30.7, Cex 19.7, C1 75 and Cout 17.3 um square;
+R_L 80 um and R_b2 1 um long; two Q1 instances of Nx = 8 at 1.43 mA. NF is where it stops:
 
-That trial takes Lp w 6, s 3.0, d 210 um, 3 turns; Le w 8, s 2.1, d 120 um, 2 turns; Lc w 6, s 3.0, d 150 um,
-6 turns; Cs 29.9, Cex 19.5, C1 75 and Cout 19.2 um square; R_L 70.2 um and R_b2 1.0 um long; two Q1 instances
-of Nx = 8 at 1.43 mA. Its spiral cells are 4% under the first cut's 256196 um2. A schematic of it (the first
-cut's netlist with these values, R_ref scaled with the emitter count and the current) was run with the benches
-at every corner, no package leads:
+| figure, worst corner | search target | engine | ngspice (schematic, no package leads) |
+|---|---|---|---|
+| NF, slow_85 | 2.7 dB | 2.79 dB | 2.74 dB |
+| least S21, slow_85 | 13 dB | 13.00 dB | 13.08 dB |
+| greatest S11, fast_0 | -12 dB | -12.00 dB | -11.70 dB |
+| Idd, fast_85 | 2.0 mA | 2.00 mA | 2.12 mA |
 
-| corner | NF search | NF ngspice | S21 search | S21 ngspice | S11 search | S11 ngspice | Idd search | Idd ngspice |
-|---|---|---|---|---|---|---|---|---|
-| typ_0 | 1.59 | 1.64 | 16.60 | 16.70 | -13.78 | -14.00 | 1.66 | 1.69 |
-| typ_85 | 2.49 | 2.52 | 14.87 | 15.00 | -14.71 | -15.19 | 1.74 | 1.76 |
-| slow_0 | 1.72 | 1.82 | 14.91 | 14.94 | -13.30 | -13.66 | 1.44 | 1.44 |
-| slow_85 | 2.67 | 2.76 | 13.03 | 13.07 | -12.55 | -12.82 | 1.48 | 1.46 |
-| fast_0 | 1.53 | 1.54 | 18.28 | 18.42 | -12.03 | -11.90 | 1.88 | 1.95 |
-| fast_85 | 2.40 | 2.39 | 16.62 | 16.81 | -14.63 | -14.61 | 2.00 | 2.08 |
+All ten polished trials meet the NF, S21 and S11 rows on the schematic in ngspice (NF 2.74 to 2.92 dB, S21 13.08
+dB or more, S11 -11.68 dB or less) and all fail the idd_ma row (2.12 to 2.14 mA), because the bias model lets
+their reference branch and Q1 draw more than it holds. The search's NF target of 2.7 dB at slow_85, with the
+rbp term, is out of reach of every trial of this run. Note that these figures have no wiring, no coupling and no
+returns, which the first cut showed to cost 2.2 to 3.7 dB of NF.
 
-The engine holds within 0.10 dB on NF, 0.2 dB on S21 and 0.5 dB on S11, inside the issue's 0.3 dB and 1 dB. The
-bias model does not: the supply current reads 0.08 mA low at fast_85, so this trial fails the idd_ma row in
-ngspice. The schematic generator and the layout draw one Q1 instance only, so the trial can't be laid out yet.
-The review of the plan (design review table, A1 to A7) names these and the other open points, and the sized
-design is still the first cut.
+The confirmation ran the ten polished trials and every 25th trial of the sampler, 130 in all, at six corners:
+
+| figure | largest miss, any corner | largest miss, worst corner |
+|---|---|---|
+| NF | 0.21 dB | 0.21 dB |
+| least S21 | 0.73 dB | 0.72 dB |
+| greatest S11 | 4.07 dB (2.49 dB where ngspice reads -20 dB or more) | 1.00 dB |
+| Idd | 0.19 mA | 0.19 mA |
+
+NF and S21 stay inside the issue's 0.3 dB and 1 dB. S11 does not: the largest misses are trials with two Q1
+instances, whose current the bias model misses by up to 0.19 mA, while on the first cut, with its own bias from
+an op run, the engine held S11 within 0.44 dB. So the engine's next mending is the bias model (design review A2),
+and the sized design stays the first cut until it is done.
+
+## Two-port and Shaeffer routes
+
+The paper's case for the two-port route is that its three-element input match (Cs, Lp and Cex) can use a
+smaller base inductor than Shaeffer's series Lb. The sizing report (`doc/report.md`, made by
+`python -m kiemat report` on 03c8c53) sizes both routes on the same device data (npn13G2 Nx = 10 at 1.27 mA,
+typ_0) and realises each inductor with the table's spiral of highest Q within 3%. The search's polished trial
+that misses least (First run) is set beside them. It uses its own device (two Nx = 8 instances at 1.43 mA), so it shows what
+the match allows when Cex is free, not the same device.
+
+| | two-port route (engine optimum) | Shaeffer route (at its bound, Nx = 10) | area search (polished from trial 2893) |
+|---|---|---|---|
+| base inductor | Lp 10.05 nH to ground, spiral_w8u_s3u_d200u_n5, 364.1 um | Lb 11.01 nH in series, spiral_w8u_s2u1_d210u_n5, 366.9 um | Lp 4.02 nH to ground, spiral_w6u_s3u_d130u_n4, 256.1 um |
+| Le | 0.925 nH, 234.0 um | 0.370 nH, 226.0 um | 1.02 nH, 242.2 um |
+| Cex | 0.095 pF | 0.316 pF | 0.587 pF |
+| input spiral cells | 0.1873 mm2 | 0.1857 mm2 | 0.1243 mm2 |
+
+At its own optimum the two-port route asks for as large a base inductor as Shaeffer's, because with Cex at
+0.095 pF the optimum source conductance is small (Gopt 1.10 mS) and the shunt Lp tunes a node near 900 ohm. A
+larger Cex pulls Yopt and the input admittance down in impedance, and the search, which trades Fmin against area
+and the match at six corners, takes 0.59 pF and a 4.0 nH Lp. Its input spiral cells are then 33% under the
+Shaeffer route's, although that trial does not meet every target. So the claim holds on SG13G2 only with Cex chosen for area rather than for the least Fmin.

@@ -122,8 +122,7 @@ digits in every variant, and scaling re alone by 4 moves the rbp term by +9.95 d
 So the finding is confirmed. The misplaced term adds 0.20 dB to that single device's NF. Placed where rbp is,
 behind about 19 fF of Cbep and Cbcp, a stand-in noisy resistor gives a term 37 dB lower, about 0.0001 dB of NF.
 The NF rows are judged as ngspice computes them, so the term stays in every figure of this document and of
-signoff. The amplifier engine of the area search has no rbp, which is one reason it reads 0.02 to 0.10 dB
-under ngspice (Area search).
+signoff, and the amplifier engine of the area search adds it in the same place (`doc/area.md`).
 
 ## Spiral model
 
