@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kiemat import devices, example, match, noise, shaeffer, spirals, target
+from kiemat import devices, example, match, noise, shaeffer, size, spirals, target
 from kiemat.ngspice import ROOT
 
 CORNER = "typ_0"
@@ -145,14 +145,6 @@ def spiral_table(routes, temp_c):
     return "\n".join(lines)
 
 
-def sweep_table(per_count):
-    lines = ["| Nx | NF by Eq. 19 | Cex | Le | Lb |", "|---|---|---|---|---|"]
-    for count, found in per_count.items():
-        lines.append(f"| {count} | {found.nf_db:.4f} dB | {found.cex * 1e12:.3f} pF | {found.le * 1e9:.3f} nH "
-                     f"| {found.lb * 1e9:.2f} nH |")
-    return "\n".join(lines)
-
-
 def write(goal_path="design/lna.toml", folder=None):
     goal = target.load(goal_path)
     rows = spirals.load(ROOT / spirals.TABLE)
@@ -195,7 +187,7 @@ lies within 3% of the value needed.
 
 ## Shaeffer route against the emitter count
 
-{sweep_table(per_count)}
+{size.sweep_table(size.sweep_figures(per_count))}
 
 ## Worked example
 
