@@ -117,7 +117,7 @@ and the sized design stays the first cut until it is done.
 
 The paper's case for the two-port route is that its three-element input match (Cs, Lp and Cex) can use a
 smaller base inductor than Shaeffer's series Lb. The sizing report (`doc/report.md`, made by
-`python -m kiemat report` on 03c8c53) sizes both routes on the same device data (npn13G2 Nx = 10 at 1.27 mA,
+`python -m kiemat report` on 71fb058) sizes both routes on the same device data (npn13G2 Nx = 10 at 1.27 mA,
 typ_0) and realises each inductor with the table's spiral of highest Q within 3%. The search's polished trial
 that misses least (First run) is set beside them. It uses its own device (two Nx = 8 instances at 1.43 mA), so it shows what
 the match allows when Cex is free, not the same device.
