@@ -182,7 +182,7 @@ Review of the area-search plan
 One reviewer read the specification, the architecture and the plan of the search (``doc/area.md``, Engine and
 Search) and nothing else, while the first search was running. Numbers marked "rough model" are the reviewer's own
 hybrid-pi sums, not ngspice. The recorded run of the search (``doc/area.md``, First run) shows A1 and A2 on
-ngspice and in its choice. Only the rbp term of A4 and the spiral variable of A5 are built. The rest stand in ``signoff/pending``.
+ngspice and in its choice. Only the rbp term of A4, the spiral variable of A5 and part of A2 are built. The rest stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ ngspice and in its choice. Only the rbp term of A4 and the spiral variable of A5
    * - A1
      - Stability is not a constraint, while R_L and R_b2 are free and a larger R_L buys gain. Rough model with
        a 0.5 nH VSS lead: R_L of 20.8 kohm gives mu 0.972 near 10.7 GHz and 2.08 kohm gives 1.01, and both meet
-       every in-band target. The polished trials of the recorded run took R_L at its 80 um top (about 21 kohm).
+       every in-band target.
      - high
      - Add the package leads to the engine and hold mu from 0.1 to 40 GHz at the lead combinations of the mu
        rows, with a margin above 1 GHz, for trials that meet the in-band targets; add the mu bench to the
@@ -205,10 +205,12 @@ ngspice and in its choice. Only the rbp term of A4 and the spiral variable of A5
    * - A2
      - Idd follows the first cut's reference current and has no margin, while the least area sits on the
        2.0 mA target. With two Q1 instances of Nx = 8 the reference branch carries more current than the model
-       holds: the recorded run's polished trials read 2.00 mA at fast_85 in the search and 2.12 to 2.14 mA in ngspice.
+       holds: a run with that model read 2.00 mA at fast_85 in the search and 2.12 to 2.14 mA in ngspice.
      - high
-     - Model the mirror per trial (emitter ratio, R_ref, Le's DC resistance) from an op table of the bias path,
-       and keep 0.1 mA of margin.
+     - Built in part: the search interpolates Q1's current and Idd from ngspice op runs of the first cut at each
+       emitter count, instance count and design current (``design/bias.toml``). Le's DC resistance is not in the
+       table yet, and the recorded run still reads 0.23 mA low against ngspice with a wide two-turn Le. No Idd
+       margin is kept yet.
      - ``kiemat:area_bias``
    * - A3
      - Lp and Le sit 25.7 um apart, where the rough model gives k of about 0.034, and the returns add

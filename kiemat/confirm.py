@@ -13,14 +13,15 @@ from kiemat.spiral import Spiral
 LIBRARY = ngspice.ROOT / "models" / "inductor2.lib"
 EMPTY = "* no circuit of our own\n"
 
-OP = """Kiemat LNA bias for the engine
-xdut RFIN RFOUT VCC VSS lna
+# the block biased as the op bench has it, with no control section
+OP_CIRCUIT = """xdut RFIN RFOUT VCC VSS lna
 Vdd VCC 0 {vdd}
 Vss VSS 0 0
 Rin RFIN 0 50
 Rout RFOUT 0 50
 .op
-.control
+"""
+OP = "Kiemat LNA bias for the engine\n" + OP_CIRCUIT + """.control
 run
 let q1_ic = @q.xdut.xq1.qnpn13g2[ic]
 let q2_ic = @q.xdut.xq2.qnpn13g2[ic]

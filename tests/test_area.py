@@ -21,7 +21,9 @@ def stand_in():
     corner = {"q1": {str(nx): [point(ic) for ic in currents] for nx in area.EMITTERS},
               "q2": [point(ic) for ic in currents], "mim": [1.5e-15, 0.0], "rppd": [260.0, 0.0],
               "rbp": {str(nx): 2.2 * 10 / nx for nx in (*area.EMITTERS, 10)}}
-    bias = {"typ_27": {"ratio": 1.0, "rest_ma": 0.25, "q1_vce": 0.4, "q2_vce": 1.1, "ccs_per_emitter": 8e-16}}
+    points = [{"nx": nx, "instances": instances, "ic_ma": ic_ma, "q1_ma": ic_ma, "idd_ma": ic_ma + 0.25}
+              for nx in area.EMITTERS for instances in area.INSTANCES for ic_ma in (0.8, 1.8)]
+    bias = {"typ_27": {"q1_vce": 0.4, "q2_vce": 1.1, "ccs_per_emitter": 8e-16, "point": points}}
     return {"typ_27": corner}, bias, {"c2": 3e-12, "r_b": 2e3, "r_cas": 12e3}
 
 
@@ -44,11 +46,27 @@ def test_objective_is_the_sum_of_three_cells(rows):
     assert result["core_um2"] > result["area_um2"]
 
 
-def test_supply_current_scales_with_the_corner(rows):
+def test_supply_current_from_the_bias_points(rows):
     grid, bias, fixed = stand_in()
-    bias["typ_27"]["ratio"] = 1.1
+    for point in bias["typ_27"]["point"]:
+        point["idd_ma"] = 1.1 * point["ic_ma"] + 0.25
     result = area.evaluate(first_cut(1.0), rows, grid, bias, fixed)
     assert result["corners"]["typ_27"]["idd_ma"] == pytest.approx(1.1 + 0.25, rel=1e-12, abs=0)
+
+
+def test_bias_points_interpolate_and_end():
+    entry = {"point": [{"nx": 10, "instances": 1, "ic_ma": 1.0, "q1_ma": 1.1, "idd_ma": 1.4},
+                       {"nx": 10, "instances": 1, "ic_ma": 1.4, "q1_ma": 1.5, "idd_ma": 1.9},
+                       {"nx": 8, "instances": 2, "ic_ma": 1.0, "q1_ma": 9.0, "idd_ma": 9.0}]}
+    assert area.bias_at(entry, 10, 1, 1.2) == pytest.approx((1.3, 1.65), rel=1e-12, abs=0)
+    # the points in the other order
+    entry["point"].reverse()
+    assert area.bias_at(entry, 10, 1, 1.2) == pytest.approx((1.3, 1.65), rel=1e-12, abs=0)
+    for ic_ma in (0.99, 1.41):
+        with pytest.raises(area.SearchError, match="no bias points"):
+            area.bias_at(entry, 10, 1, ic_ma)
+    with pytest.raises(area.SearchError, match="no bias points"):
+        area.bias_at(entry, 8, 2, 1.0)
 
 
 def corners(first, second, key):
@@ -95,8 +113,9 @@ def test_interpolation_and_its_grid():
             area.interpolate(points, outside)
 
 
-@pytest.mark.parametrize("case, message", [("bias_garbled.toml", "rest_ma"), ("bias_missing.toml", "q2_vce"),
-                                           ("bias_empty.toml", "no \\[corner"), ("none.toml", "No such file")])
+@pytest.mark.parametrize("case, message", [("bias_garbled.toml", "idd_ma"), ("bias_missing.toml", "q2_vce"),
+                                           ("bias_empty.toml", "no \\[corner"), ("bias_no_points.toml", "no \\[\\[corner"),
+                                           ("none.toml", "No such file")])
 def test_bad_bias_fails(case, message):
     with pytest.raises(area.SearchError, match=message):
         area.read_bias(CASES / case)

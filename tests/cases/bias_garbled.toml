@@ -1,7 +1,12 @@
-# bias model with a figure that is text
+# bias model with a point whose supply current is text
 [corner.typ_0]
-ratio = 1.0
-rest_ma = "0.23"
 q1_vce = 0.36
 q2_vce = 1.12
 ccs_per_emitter = 8.2e-16
+
+[[corner.typ_0.point]]
+nx = 10
+instances = 1
+ic_ma = 1.0
+q1_ma = 1.05
+idd_ma = "1.3"

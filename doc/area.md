@@ -47,10 +47,12 @@ Each trial picks:
 
 The cascode bias (C2, R_b, R_cas) keeps the first cut's values. The device data come from
 `python -m kiemat.area devices`: Q1 at each emitter count and Q2 at Nx = 10, characterised by ngspice .op at 13
-currents from 0.35 to 2.0 mA and every corner, and interpolated in log Ic. The bias at the other corners follows
-`design/bias.toml`, made from the first cut's operating point: Q1's current scales with the corner's ratio to
-typ_0, the rest of the supply current is added as it is, and Ccs is taken per emitter. The MIM and rppd values
-of each corner come from an area-and-edge and a sheet-and-end fit of a small ngspice run.
+currents from 0.35 to 2.0 mA and every corner, and interpolated in log Ic. The bias comes from `design/bias.toml` (`python -m kiemat.area bias`): an ngspice op of the first cut at
+every corner with Q1's emitter count (6, 8 or 10), one or two instances, and design currents of 0.8 to 1.8 mA,
+R_ref scaled with the emitters and the current as the search's schematic scales it. The search interpolates
+Q1's current and the supply current between those points. The VCEs and Ccs per emitter are read at Nx = 10, one
+instance and 1.4 mA. The MIM and rppd values of each corner come from an area-and-edge and a sheet-and-end fit
+of a small ngspice run.
 
 The objective is the summed area of the three spiral cells. The constraints are the binding rows less a design
 margin, at the worst corner of each:
@@ -74,44 +76,47 @@ inside them. `make size` runs the device grid, the search and the polish.
 
 ## First run
 
-`make size` with the code of 4368a29 (seed 1, 3000 trials): the sampler took 359 s of CPU on one core and
-found no trial that meets every target, and none of the ten polished trials does either. The whole run took
-about 13 minutes with four ngspice workers for the confirmation. One engine trial (six corners, NF at 2.44 GHz
-and S at 9 band points) takes 23 ms, and the ngspice confirmation of one point (op, sp and noise benches at six
-corners, the sp bench with its 0.1 to 40 GHz sweep as well) took 6.4 s, about 280 times as long. Since no trial
-was feasible, there is no trial count at which the best area stopped improving.
+`make size` with the code of this commit (seed 1, 3000 trials, on 96553d0 with the bias table in the working
+tree): the sampler took 396 s of CPU on one core and found no trial that meets every target, and none of the ten
+polished trials does either. The whole run took about 13 minutes with four ngspice workers for the
+confirmation. One engine trial (six corners, NF at 2.44 GHz and S at 9 band points) takes 23 ms, and the
+ngspice confirmation of one point (op, sp and noise benches at six corners, the sp bench with its 0.1 to 40 GHz
+sweep as well) took 6.4 s, about 280 times as long. Since no trial was feasible, there is no trial count at
+which the best area stopped improving.
 
-The polished trial that misses least, from trial 2893, has 225458 um2 of spiral cells (12% under the first cut's
-256196 um2) and a placed core of 301960 um2 in the model. It takes Lp w 6, s 3.0, d 130 um, 4 turns; Le w 12,
-s 2.1, d 130 um, 2 turns; Lc w 4, s 3.0, d 180 um, 6 turns; Cs 30.7, Cex 19.7, C1 75 and Cout 17.3 um square;
-R_L 80 um and R_b2 1 um long; two Q1 instances of Nx = 8 at 1.43 mA. NF is where it stops:
+The polished trial that misses least, from trial 2960, has 226706 um2 of spiral cells (12% under the first cut's
+256196 um2) and a placed core of 299490 um2 in the model. It takes Lp w 6, s 3.0, d 130 um, 4 turns; Le w 12,
+s 3.0, d 120 um, 2 turns; Lc w 8, s 3.0, d 140 um, 6 turns; Cs 30.5, Cex 19.7, C1 75 and Cout 19.9 um square;
+R_L 49.4 um and R_b2 1.3 um long; two Q1 instances of Nx = 8 at a design current of 1.51 mA. NF is where it
+stops:
 
 | figure, worst corner | search target | engine | ngspice (schematic, no package leads) |
 |---|---|---|---|
-| NF, slow_85 | 2.7 dB | 2.79 dB | 2.74 dB |
-| least S21, slow_85 | 13 dB | 13.00 dB | 13.08 dB |
-| greatest S11, fast_0 | -12 dB | -12.00 dB | -11.70 dB |
-| Idd, fast_85 | 2.0 mA | 2.00 mA | 2.12 mA |
+| NF, slow_85 | 2.7 dB | 2.81 dB | 2.75 dB |
+| least S21, slow_85 | 13 dB | 13.00 dB | 13.25 dB |
+| greatest S11, fast_0 | -12 dB | -12.00 dB | -11.72 dB |
+| Idd, fast_85 | 2.0 mA | 2.00 mA | 2.22 mA |
 
-All ten polished trials meet the NF, S21 and S11 rows on the schematic in ngspice (NF 2.74 to 2.92 dB, S21 13.08
-dB or more, S11 -11.68 dB or less) and all fail the idd_ma row (2.12 to 2.14 mA), because the bias model lets
-their reference branch and Q1 draw more than it holds. The search's NF target of 2.7 dB at slow_85, with the
-rbp term, is out of reach of every trial of this run. Note that these figures have no wiring, no coupling and no
-returns, which the first cut showed to cost 2.2 to 3.7 dB of NF.
+All ten polished trials meet the NF, S21 and S11 rows on the schematic in ngspice (NF 2.74 to 2.81 dB, S21
+13.15 dB or more, S11 -11.67 dB or less) and all fail the idd_ma row (2.16 to 2.23 mA). Their Le is wider and
+has fewer turns than the first cut's, and the bias table was made with the first cut's Le, so Q1 meets less
+emitter resistance in ngspice and draws more than the table holds. The search's NF target of 2.7 dB at slow_85
+is out of reach of every trial of this run. These figures have no wiring, coupling or returns, which the first
+cut showed to cost 2.2 to 3.7 dB of NF.
 
 The confirmation ran the ten polished trials and every 25th trial of the sampler, 130 in all, at six corners:
 
 | figure | largest miss, any corner | largest miss, worst corner |
 |---|---|---|
-| NF | 0.21 dB | 0.21 dB |
-| least S21 | 0.73 dB | 0.72 dB |
-| greatest S11 | 4.07 dB (2.49 dB where ngspice reads -20 dB or more) | 1.00 dB |
-| Idd | 0.19 mA | 0.19 mA |
+| NF | 0.09 dB | 0.09 dB |
+| least S21 | 0.48 dB | 0.48 dB |
+| greatest S11 | 3.57 dB (1.53 dB where ngspice reads -20 dB or more) | 0.70 dB |
+| Idd | 0.23 mA | 0.23 mA |
 
-NF and S21 stay inside the issue's 0.3 dB and 1 dB. S11 does not: the largest misses are trials with two Q1
-instances, whose current the bias model misses by up to 0.19 mA, while on the first cut, with its own bias from
-an op run, the engine held S11 within 0.44 dB. So the engine's next mending is the bias model (design review A2),
-and the sized design stays the first cut until it is done.
+NF and S21 stay inside the issue's 0.3 dB and 1 dB, and so does S11 at the worst corner. S11 at a shallow
+corner still misses by up to 1.53 dB, and the supply current by 0.23 mA. An earlier run of the same search with
+the bias scaled from the first cut alone missed by 2.49 dB and 0.19 mA. The next mending of the engine is Le's
+DC resistance in the bias table (design review A2), and the sized design stays the first cut until it is done.
 
 ## Two-port and Shaeffer routes
 
@@ -119,18 +124,18 @@ The paper's case for the two-port route is that its three-element input match (C
 smaller base inductor than Shaeffer's series Lb. The sizing report (`doc/report.md`, made by
 `python -m kiemat report` on 71fb058) sizes both routes on the same device data (npn13G2 Nx = 10 at 1.27 mA,
 typ_0) and realises each inductor with the table's spiral of highest Q within 3%. The search's polished trial
-that misses least (First run) is set beside them. It uses its own device (two Nx = 8 instances at 1.43 mA), so it shows what
+that misses least (First run) is set beside them. It uses its own device (two Nx = 8 instances at 1.51 mA), so it shows what
 the match allows when Cex is free, not the same device.
 
-| | two-port route (engine optimum) | Shaeffer route (at its bound, Nx = 10) | area search (polished from trial 2893) |
+| | two-port route (engine optimum) | Shaeffer route (at its bound, Nx = 10) | area search (polished from trial 2960) |
 |---|---|---|---|
 | base inductor | Lp 10.05 nH to ground, spiral_w8u_s3u_d200u_n5, 364.1 um | Lb 11.01 nH in series, spiral_w8u_s2u1_d210u_n5, 366.9 um | Lp 4.02 nH to ground, spiral_w6u_s3u_d130u_n4, 256.1 um |
-| Le | 0.925 nH, 234.0 um | 0.370 nH, 226.0 um | 1.02 nH, 242.2 um |
-| Cex | 0.095 pF | 0.316 pF | 0.587 pF |
-| input spiral cells | 0.1873 mm2 | 0.1857 mm2 | 0.1243 mm2 |
+| Le | 0.925 nH, 234.0 um | 0.370 nH, 226.0 um | 0.93 nH, 234.0 um |
+| Cex | 0.095 pF | 0.316 pF | 0.586 pF |
+| input spiral cells | 0.1873 mm2 | 0.1857 mm2 | 0.1204 mm2 |
 
 At its own optimum the two-port route asks for as large a base inductor as Shaeffer's, because with Cex at
 0.095 pF the optimum source conductance is small (Gopt 1.10 mS) and the shunt Lp tunes a node near 900 ohm. A
 larger Cex pulls Yopt and the input admittance down in impedance, and the search, which trades Fmin against area
-and the match at six corners, takes 0.59 pF and a 4.0 nH Lp. Its input spiral cells are then 33% under the
+and the match at six corners, takes 0.59 pF and a 4.0 nH Lp. Its input spiral cells are then 35% under the
 Shaeffer route's, although that trial does not meet every target. So the claim holds on SG13G2 only with Cex chosen for area rather than for the least Fmin.
