@@ -193,7 +193,9 @@ Section 4.4 of the paper warns about, and the two-port route stays the one laid 
 50 ohm and prints them beside the paper's figures, which it reads from `tests/fixtures/paper_table2.toml`. The
 figures are compared, never gated. The paper gives no rb, so both routes assume 10 ohm at multiplier 10, the value
 the two-port route was first run with (100 ohm per unit in Eq. 19). `--rb` changes it and `--json FILE` writes the
-figures. On 8f75eb0, with the route in the working tree:
+figures. Note that Table 2 is not consistent in itself: its fT of 48.6 GHz does not follow from its gm, Cpi and Cmu,
+which give gm / (2 pi (Cpi + Cmu)) = 42.6 GHz. Both routes take Cpi + Cmu and never the fT. On 8f75eb0, with the
+route in the working tree:
 
 | route | figure | kiemat | paper, Section | paper, Table (ideal inductors) |
 |---|---|---|---|---|
