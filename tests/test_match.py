@@ -1,15 +1,13 @@
 """Lossy input networks and the cascaded noise factor, against hand figures and an ngspice .noise run."""
 
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from test_spiral import ngspice, printed
 
 from kiemat import match
-from kiemat.noise import EngineError, NoiseParameters
+from kiemat.noise import BOLTZMANN, EngineError, NoiseParameters
 from kiemat.spiral import Spiral
 
 F0 = 2.44e9
@@ -72,17 +70,6 @@ def test_bad_networks_fail(bad):
         bad()
 
 
-def ngspice_nf(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.cir").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.cir"], cwd=folder, capture_output=True, text=True, timeout=120,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = re.search(r"^inoise_spectrum = ([-+0-9.eE]+)", result.stdout, re.MULTILINE)
-    assert found, result.stdout
-    return float(found.group(1))
-
-
 @pytest.mark.parametrize("place", ["series", "shunt"])
 def test_spiral_network_against_ngspice(tmp_path, place):
     # the spiral pi model as the network, a noiseless 50 ohm load: NF from the input-referred noise of .noise
@@ -110,8 +97,8 @@ print inoise_spectrum
 .endc
 .end
 """
-    density = ngspice_nf(tmp_path / place, deck)
-    spice = 1 + density ** 2 / (4 * 1.380649e-23 * 290 * RS)
+    density = printed(ngspice(tmp_path / place, deck), "inoise_spectrum")
+    spice = 1 + density ** 2 / (4 * BOLTZMANN * 290 * RS)
     # an open load: the device's Rn = 0 and Fmin = 1 leave the network's own noise
     factor, _, _ = match.cascade_factor(NoiseParameters(1.0, 0.0, complex(1e-9, 0.0), 0j), network, RS, temp_c)
     assert factor == pytest.approx(spice, rel=0.01, abs=0)
