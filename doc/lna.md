@@ -110,7 +110,8 @@ VBICcollCXNode. We could not read the release source of ngspice 45, but the inst
 as that code does.
 
 The run that shows it is one npn13G2 (Nx = 10, Ic 1.27 mA, VCE 0.45 V, 85 C, 50 ohm source) with copies of the
-card in which re and rbp are scaled. The rbp and re terms of `.noise` keep the power ratio re/rbp to five
+card in which re and rbp are scaled, made with ngspice 45 on 2026-12-24 outside the repository (its decks are not
+committed). The rbp and re terms of `.noise` keep the power ratio re/rbp to five
 digits in every variant, and scaling re alone by 4 moves the rbp term by +9.95 dB with rbp unchanged.
 
 | card | rbp | re | rbp term / re term (power) | NF | NF without the rbp term |
