@@ -17,7 +17,7 @@ copies and never change. The design is described in `doc/lna.md`.
 
 ## Use
 
-    make lna      # schematic, layout and own extraction of the block
+    make lna      # schematic, layout, own extraction, and the extracted block's figures at every corner
     make returns  # resistance of each RF ground return, and its partial inductance along the drawn path
     make coupled  # the coupled bench at every corner (signoff sim signoff/lna.toml coupled)
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
@@ -41,10 +41,19 @@ The sizing tool is `python -m kiemat COMMAND` with the tool venv's Python:
 
 `design/lna.toml` is the sizing target (band, source, supply and current budget, the input HBT's bias, area weight).
 
-`make setup` (called by both) makes four venvs under `$HOME/.cache/kiemat` (override with `VENVS=`): the tool's
-(Python 3.11 with numpy, scipy, optuna, jinja2 and pytest, pinned in `requirements.txt`), Hdl21's (hdl21 and
-ihp-hdl21 7.0.0, `gen/requirements.txt`), kpex's (Python 3.12 with klayout-pex, `requirements-pex.txt`) and the
-field solver's (Python 3.11 with pypeec 5.8.0, `requirements-field.txt`). CI runs one small pypeec case, a
+`make lna` ends with `signoff sim signoff/lna.toml op sp noise` on the extracted netlist, which takes a few
+minutes, and then prints NF, least S21, greatest S11 and Idd at each of the six corners, with the worst of each
+and its corner. S21 and S11 are taken at the sp bench's own package leads (lvss=0.2n, lvcc=1n). A missed row
+doesn't stop the build, because the table is there to show how the block does, but a corner or figure missing
+from signoff's values does. Every row with its limit and status is in
+`build/signoff/lna.sim.op+sp+noise/spec/table.md`.
+
+`make lna` makes the three venvs it uses, and `make setup` (called by `make test`) makes all four, under
+`$HOME/.cache/kiemat` (override with `VENVS=`). They are the tool's (Python 3.11 with numpy, scipy, optuna,
+jinja2 and pytest, pinned in `requirements.txt`), Hdl21's (hdl21 and ihp-hdl21 7.0.0, `gen/requirements.txt`),
+kpex's (Python 3.12 with klayout-pex, `requirements-pex.txt`) and the field solver's (Python 3.11 with pypeec
+5.8.0, `requirements-field.txt`). kpex's Python is the first of `python3.12` on the PATH and
+`/root/.pyenv/versions/3.12.1/bin/python` that runs, unless `PY312=` names one. CI runs one small pypeec case, a
 straight TopMetal2 bar against the hand formulas.
 
 ## Tools the project needs
