@@ -24,10 +24,17 @@ KPEX_OPTIONS = ["--pdk", "ihp-sg13g2", "--2.5D", "--blackbox", "y", "--exclusion
 # kpex names a piece of a net NET.$N.LAYER, or NET.PN.LAYER where a device terminal sits
 PIECE = re.compile(r"(?P<net>[^.]+)\.(?:\$\d+|P\d+)\.(?P<layer>\w+)")
 
-# sheet resistance temperature coefficients, SG13G2 Process Specification, 2.13; it gives none for
-# vias and contacts, so a resistor between two layers keeps its 27 C value
-METAL_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5e-3, "Metal5": 3.5e-3,
-             "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3}
+# Sheet resistance temperature coefficients, SG13G2 Process Specification, 2.13. It gives none for vias
+# and contacts, so a resistor between two layers keeps its 27 C value. kpex takes GatPoly wiring as
+# salicided poly at the 7 ohm/sq of Rsil, so GatPoly gets TC1NRSIL from 2.7 (Rsil). That figure is
+# measured on n-doped poly, which is what the nMOS gates are.
+LAYER_TC1 = {"Metal1": 3.4e-3, "Metal2": 3.5e-3, "Metal3": 3.5e-3, "Metal4": 3.5e-3, "Metal5": 3.5e-3,
+             "TopMetal1": 3.7e-3, "TopMetal2": 3.8e-3, "GatPoly": 3.1e-3}
+
+# Layers whose resistors keep their 27 C value. For the MIM top plate the SG13G2 Process Specification
+# gives no sheet resistance or coefficient in 2.13, and the coefficients of 2.12 (MIM Capacitor) are
+# those of the capacitance.
+NO_TC1 = {"MIM"}
 
 # the one check problem that kpex may report: a labelled net that the schematic has as no pin
 UNPINNED = re.compile(r"the netlist has ports without pins? in the schematic: "
@@ -794,15 +801,31 @@ def postprocess(schematic, found, ground="VSS", spiral_model=None, source="kpex 
                          f"Rsub_{stem}_{side} {inner} {substrate} {spice_text(model.rsub)}",
                          f"Csub_{stem}_{side} {inner} {substrate} {spice_text(model.csub)}"]
 
-    resistors = []
+    resistors, unknown = [], {}
     for element in found.resistors:
         a, b = name(element.a), name(element.b)
         if a == b:
             continue
         layers = {layer_of(element.a), layer_of(element.b)}
-        tc1 = METAL_TC1.get(layers.pop()) if len(layers) == 1 else None
+        tc1 = None
+        if len(layers) == 1:
+            layer = layers.pop()
+            if layer in LAYER_TC1:
+                tc1 = LAYER_TC1[layer]
+            elif layer not in NO_TC1:
+                unknown.setdefault(layer, []).append(element)
         resistors.append((a, b, element.value, tc1))
         kept.update((a, b))
+
+    # a layer missing from both tables would lose its tc1 without a word
+    if unknown:
+        told = []
+        for layer, found_on in unknown.items():
+            first = found_on[0]
+            where = f"on {layer}" if layer else "with no layer at either end"
+            told.append(f"{len(found_on)} {where} (first {first.name}, line {first.line})")
+        raise PexError(f"{source} has wiring resistors on layers with no known tc1: {'; '.join(told)}; "
+                       f"add each layer to LAYER_TC1 or NO_TC1 in kiemat.pex")
     wires = [f"Rpex{number} {a} {b} {spice_text(value)}" + (f" tc1={tc1:g}" if tc1 else "")
              for number, (a, b, value, tc1) in enumerate(resistors, 1)]
 

@@ -652,13 +652,56 @@ def test_rc_pieces_keep_their_net():
 def test_rc_resistors_follow_their_metal():
     written = resistors(run(rc_output())[0])
     # Rext_2, Metal1 to Metal1; Rext_3, Metal1 to the rppd head (a contact); Rext_30, Metal5;
-    # Rext_69, Metal5 to TopMetal1 (TopVia1); Rext_76, TopMetal1; Rext_1, from the plain net node
+    # Rext_69, Metal5 to TopMetal1 (TopVia1); Rext_76, TopMetal1; Rext_79, the MIM top plate; Rext_1, from
+    # the plain net node
     assert written["Rpex2"][3:] == ["231m", "tc1=0.0034"]
     assert written["Rpex3"][3:] == ["6.66667"]
     assert written["Rpex30"][3:] == ["14.432m", "tc1=0.0035"]
     assert written["Rpex69"][3:] == ["2.2"]
     assert written["Rpex76"][3:] == ["3.78m", "tc1=0.0037"]
+    assert written["Rpex79"][3:] == ["1.68336"]
     assert written["Rpex1"][3:] == ["307.772m"]
+
+
+def wire(layer, replace=()):
+    found = kpex_output(CASES / "pex_kpex_wire.spice", [("LAYER", layer), *replace])
+    return pex.postprocess(pex.Circuit("wire", ["A", "B", "sub!"]), found, "sub!")[0]
+
+
+@pytest.mark.parametrize("layer, tc1", [("Metal2", "0.0035"), ("Metal3", "0.0035"), ("Metal4", "0.0035"),
+                                        ("TopMetal2", "0.0038"), ("GatPoly", "0.0031")])
+def test_wire_on_a_listed_layer_gets_its_tc1(layer, tc1):
+    written = resistors(wire(layer))
+    assert written["Rpex2"][3:] == ["2", f"tc1={tc1}"]
+    assert written["Rpex1"][3:] == ["500m"]
+
+
+@pytest.mark.parametrize("layer", sorted(pex.NO_TC1))
+def test_wire_on_a_layer_without_tc1_keeps_its_value(layer):
+    assert resistors(wire(layer))["Rpex2"][3:] == ["2"]
+
+
+def test_mim_has_no_tc1_and_no_layer_is_in_both_tables():
+    assert "MIM" in pex.NO_TC1
+    assert not pex.NO_TC1 & pex.LAYER_TC1.keys()
+
+
+@pytest.mark.parametrize("layer", ["Activ", "metal1"])
+def test_wire_on_an_unlisted_layer_fails(layer):
+    with pytest.raises(pex.PexError, match=re.escape(f"no known tc1: 1 on {layer} (first Rext_2, line 4); add")):
+        wire(layer)
+
+
+def test_every_unlisted_layer_is_named():
+    second = "Rext_3 B B.$1.pSD 0.5\nRext_4 B.$1.pSD B.$2.pSD 1\nRext_5 B.$2.pSD B.$3.pSD 1\nCext_2"
+    with pytest.raises(pex.PexError, match=re.escape(
+            "no known tc1: 1 on Activ (first Rext_2, line 4); 2 on pSD (first Rext_4, line 7); add")):
+        wire("Activ", [("Cext_2", second)])
+
+
+def test_wire_with_no_layer_fails():
+    with pytest.raises(pex.PexError, match=re.escape("1 with no layer at either end (first Rext_3, line 6)")):
+        wire("Metal1", [("Cext_2", "Rext_3 A B 0.5\nCext_2")])
 
 
 def test_rc_netlist_reads_back():
