@@ -59,6 +59,15 @@ def resistance(resistors, start, end):
     return float(voltage[keep.index(index[start])])
 
 
+def wiring(circuit, source, temp=27.0):
+    """The wiring resistors (a, b, ohm) of the netlist that kiemat.pex writes, each at temp in C by its tc1."""
+    resistors = [(element.a, element.b, element.value * (1 + element.tc1 * (temp - 27.0)))
+                 for element in circuit.resistors if element.name.lower().startswith("rpex")]
+    if not resistors:
+        raise ReturnError(f"{source} holds no wiring resistance")
+    return resistors
+
+
 def returns(text, source, cell="lna", ground="VSS", wanted=RETURNS):
     """(name, device, node, end node, ohm) for each path, from the netlist that kiemat.pex writes."""
     try:
@@ -67,10 +76,7 @@ def returns(text, source, cell="lna", ground="VSS", wanted=RETURNS):
         raise ReturnError(str(error)) from None
     if ground not in circuit.ports:
         raise ReturnError(f"{source}: {ground} is no port of {cell}")
-    resistors = [(element.a, element.b, element.value) for element in circuit.resistors
-                 if element.name.lower().startswith("rpex")]
-    if not resistors:
-        raise ReturnError(f"{source} holds no wiring resistance")
+    resistors = wiring(circuit, source)
     devices = {instance.name.lower(): instance for instance in circuit.instances}
 
     def terminal(device, index):

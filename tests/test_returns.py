@@ -225,3 +225,33 @@ def test_missing_or_garbled_gds_fails(tmp_path):
 def test_command_with_a_missing_layout_fails(tmp_path, capsys):
     assert returns.main([str(BLOCK), "--gds", str(tmp_path / "none.gds")]) == 1
     assert "none.gds does not exist" in capsys.readouterr().err
+
+
+# raster: a cut joins two metal planes at its pixel
+
+SQUARE = [[0.0, 0.0, 10.0, 10.0]]
+
+
+def via3_raster(cut=True):
+    metals = [[], [], SQUARE, SQUARE, [], [], []]
+    side = 0.19
+    box = [5.1 - side / 2, 5.1 - side / 2, 5.1 + side / 2, 5.1 + side / 2]
+    cuts = [[], [], [box] if cut else [], [], [], []]
+    return returns.Raster(metals, cuts)
+
+
+def test_via3_cut_gives_one_via_pixel():
+    raster = via3_raster()
+    # pixels of 0.5 um from -0.5 um, so the cut (5.005 to 5.195 um) lies in pixel 11, 5.0 to 5.5 um, on each axis
+    assert (raster.left, raster.bottom, raster.pixel) == (-0.5, -0.5, 0.5)
+    assert raster.planes[2, 11, 11] and raster.planes[3, 11, 11]
+    assert list(zip(*(axis.tolist() for axis in raster.vias.nonzero()))) == [(2, 11, 11)]
+
+
+def test_via3_cut_joins_metal3_and_metal4():
+    path = returns.shortest_tree(via3_raster(), (2, 1, 1))
+    pixels = path((3, 20, 20), "the far corner of Metal4")
+    changes = [(one, other) for one, other in zip(pixels, pixels[1:]) if one[0] != other[0]]
+    assert changes == [((3, 11, 11), (2, 11, 11))]
+    with pytest.raises(returns.ReturnError, match="not joined"):
+        returns.shortest_tree(via3_raster(cut=False), (2, 1, 1))((3, 20, 20), "the far corner of Metal4")
