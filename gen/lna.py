@@ -46,10 +46,10 @@ GROUPS = [
         ("q1", "XQ1", "npn13G2", "mid base1 e1 VSS"),
         ("q2", "XQ2", "npn13G2", "out b2 mid VSS"),
         ("le", "XLE", "inductor2", "e1 VSS VSS"),
-        ("cex", "XCEX", "cap_cmim", "base1 e1"),
+        ("cex", "XCEX", "cap_cmim", "e1 base1"),
     ]),
     ("input match", [
-        ("cs", "XCS", "cap_cmim", "RFIN base1"),
+        ("cs", "XCS", "cap_cmim", "base1 RFIN"),
         ("lp", "XLP", "inductor2", "base1 vb1 VSS"),
         ("c1", "XC1", "cap_cmim", "vb1 VSS"),
     ]),

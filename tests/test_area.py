@@ -141,7 +141,7 @@ def test_schematic_of_a_trial(rows, tmp_path):
     assert "XQ1 mid base1 e1 VSS npn13G2 Nx=10\n" in text and "XQ1B" not in text
     assert "XRREF VCC ref VSS rppd w=1u l=14.10u" in text
     assert "XLP base1 vb1 VSS inductor2 w=8u s=2.1u d=170.078u nr_r=4" in text
-    assert "XCS RFIN base1 cap_cmim w=23.30u l=23.30u" in text
+    assert "XCS base1 RFIN cap_cmim w=23.30u l=23.30u" in text
     # two instances of Nx = 8 at twice the current: R_ref 14.1 x 1.6 / 2
     doubled = area.schematic(area.Choice(*list(first_cut(2 * area.FIRST_CUT_IC_MA).__dict__.values())[:9], 8, 2,
                                          2 * area.FIRST_CUT_IC_MA), rows)

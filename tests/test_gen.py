@@ -93,7 +93,7 @@ def test_contract_forms(tmp_path):
     lines = netlist("hdl21", BASE, tmp_path).splitlines()
     for expected in (
         "XQ1 mid base1 e1 VSS npn13G2 Nx=10",
-        "XCEX base1 e1 cap_cmim w=16u l=16u m=1",
+        "XCEX e1 base1 cap_cmim w=16u l=16u m=1",
         "XRB ref vb1 VSS rppd w=1u l=8u b=0 m=1",
         "XM1 m1d m1d VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1",
         "XRM1 VCC m1d VSS rppd w=0.5u l=80u b=0 m=1",

@@ -13,13 +13,13 @@ XQ2 out b2 mid VSS npn13G2 Nx={{ q2.nx }}
 XLE e1 VSS VSS inductor2 w={{ le.w }} s={{ le.s }} d={{ le.d }} nr_r={{ le.nr_r }}
 {% endif %}
 {% if cex %}
-XCEX base1 e1 cap_cmim w={{ cex.w }} l={{ cex.l }} m=1
+XCEX e1 base1 cap_cmim w={{ cex.w }} l={{ cex.l }} m=1
 {% endif %}
 {% if cs or lp or c1 %}
 * input match
 {% endif %}
 {% if cs %}
-XCS RFIN base1 cap_cmim w={{ cs.w }} l={{ cs.l }} m=1
+XCS base1 RFIN cap_cmim w={{ cs.w }} l={{ cs.l }} m=1
 {% endif %}
 {% if lp %}
 XLP base1 vb1 VSS inductor2 w={{ lp.w }} s={{ lp.s }} d={{ lp.d }} nr_r={{ lp.nr_r }}
