@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report size bias lna setup netlist netlist-fallback gds extract returns coupled coupled-run signoff test pytest clean
+.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report size bias lna setup netlist netlist-fallback gds extract returns coupled coupled-run paths-run signoff test pytest clean
 
 # start and end of a long step, with the time
 step = @echo "== $(1) ($$(date +%H:%M:%S))"
@@ -114,6 +114,11 @@ coupled: build/extracted/lna.spice build/gds/lna.gds
 coupled-run:
 	@test -n "$(SIGNOFF_DIR)" || { echo "coupled-run: SIGNOFF_DIR is not set; run make coupled" >&2; exit 1; }
 	TMPDIR=$(SIGNOFF_DIR) KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON) benches/coupled.py --gds build/gds/lna.gds
+
+# each RF path's resistance at the corner's temperature, in the run that signoff gives
+paths-run:
+	@test -n "$(SIGNOFF_NETLIST)" || { echo "paths-run: SIGNOFF_NETLIST is not set; run signoff sim signoff/lna.toml paths" >&2; exit 1; }
+	@$(PYTHON) -m kiemat.paths
 
 signoff:
 	signoff run signoff/lna.toml

@@ -47,6 +47,8 @@ GROUPS = [
         ("q2", "XQ2", "npn13G2", "out b2 mid VSS"),
         ("le", "XLE", "inductor2", "e1 VSS VSS"),
         ("cex", "XCEX", "cap_cmim", "e1 base1"),
+        ("c_sn", "XCSN", "cap_cmim", "e1 sn"),
+        ("r_sn", "XRSN", "rppd", "sn VSS VSS"),
     ]),
     ("input match", [
         ("cs", "XCS", "cap_cmim", "base1 RFIN"),

@@ -14,9 +14,9 @@ from devices import METALS, PAD, Block, LayoutError, cmim, hbt, largest, nmos, p
 from wiring import MARKER_CLEARANCE, SPACING, Router, complete, connect
 
 # tables of the sized design that the layout draws; the others must be present
-DRAWN = {"q1", "q2", "q3", "q5", "le", "lp", "lc", "cex", "cs", "c1", "cout", "c2", "cdec", "ct",
-         "r_ref", "r_b", "r_cas", "r_m1", "rdec", "r_l", "r_b2", "m1", "m2"}
-OPTIONAL = {"cex", "ct", "r_l", "r_b2"}
+DRAWN = {"q1", "q2", "q3", "q5", "le", "lp", "lc", "cex", "c_sn", "cs", "c1", "cout", "c2", "cdec", "ct",
+         "r_sn", "r_ref", "r_b", "r_cas", "r_m1", "rdec", "r_l", "r_b2", "m1", "m2"}
+OPTIONAL = {"cex", "c_sn", "r_sn", "ct", "r_l", "r_b2"}
 
 SPIRAL_SPACE = 20.0  # least distance between IND markers
 LEAD_REACH = 6.0  # how far a spiral's lead pads stand out of its marker
@@ -37,7 +37,7 @@ TM2_ENCLOSED = 1.0
 # Lc's rotation and mirror. Mirrored, its winding runs against Lp's, so that their mutual inductance is positive.
 LOAD_ORIENTATION = (90, True)
 TAN_PI_8 = math.tan(math.pi / 8)
-PROBED = ["base1", "e1", "mid", "out", "vcas", "vb1", "ref", "m1d", "m2d", "dec", "b2"]
+PROBED = ["base1", "e1", "mid", "out", "vcas", "vb1", "ref", "m1d", "m2d", "dec", "b2", "sn"]
 
 
 def read_sized(path):
@@ -237,6 +237,7 @@ def input_side(block, sized, parts, area):
     height = max(emitter_lead.height(), 8.0)
     centre = emitter_lead.center().y
     bar = rect(frame.left, centre - height / 2, wall_right, centre + height / 2)
+    parts["e1_bar"] = bar
     strap(block, "e1", "TopMetal2", bar, span(rect(frame.left, frame.bottom, frame.right, frame.top),
                                                  rect(frame.left, bar.bottom, frame.right, bar.top)))
 
@@ -339,6 +340,36 @@ def input_side(block, sized, parts, area):
     strap(block, "VSS", "TopMetal1", trunk_box, rect(trunk[0], area.bottom, ground[1], area.bottom + TRUNK))
     block.stack(rect(ground[0], area.bottom, ground[1], area.bottom + TRUNK), "TopMetal1", "TopMetal2", net="VSS")
     parts["trunk"] = trunk_box
+
+
+def snubber(block, router, sized, parts, area):
+    """C_sn and R_sn in series from e1 to VSS, under the e1 strap beside Cex. Above its self-resonance Le is a
+    capacitance, and with the wiring's capacitance at e1 the base then shows a negative resistance; the snubber
+    damps it."""
+    if "c_sn" not in sized:
+        return
+    bar = parts["e1_bar"]
+    size = sized["c_sn"]
+    cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+    beside = parts["cex"].box.right if "cex" in parts else parts["q1"].box.right
+    c_sn = cmim(block, size["w"], size["l"], {"top": "e1", "bottom": "sn"}, beside + 1.0,
+                bar.bottom - 2.0 - cell.height())
+    parts["c_sn"] = c_sn
+    pad = top_pad(block, c_sn)
+    strap(block, "e1", "TopMetal2", rect(pad.left, pad.top - 0.5, pad.right, bar.bottom + 0.5))
+
+    # R_sn below, its upper end on a Metal5 lead from the bottom plate and its lower end to the VSS strap
+    plate = c_sn.pad("bottom")[1]
+    near = db.DPoint(plate.center().x, plate.bottom - 6.0)
+    r_sn = fit(block, resistor(block, sized["r_sn"], {"plus": "sn", "minus": "VSS"}), area, near, 1.0)
+    parts["r_sn"] = r_sn
+    upper = r_sn.pad("plus")[1]
+    block.stack(upper, "Metal1", "Metal5", net="sn")
+    block.box("Metal5", rect(upper.left, upper.bottom, upper.right, plate.bottom + 1.0), net="sn")
+    lower = r_sn.pad("minus")[1]
+    foot = parts["vss_pin"]
+    block.box("Metal1", rect(lower.left, lower.bottom, foot.left + 4.0, lower.top), net="VSS")
+    block.stack(rect(foot.left + 0.5, lower.bottom, foot.left + 4.0, lower.top), "Metal1", "TopMetal1", net="VSS")
 
 
 def cascode(block, sized, parts, area):
@@ -605,6 +636,7 @@ def build(sized):
 
     # the planned RF paths first, then the bias and what feeds it
     input_side(block, sized, parts, area)
+    snubber(block, router, sized, parts, area)
     cascode(block, sized, parts, area)
     output_side(block, router, sized, parts, area)
     bias_block(block, router, sized, parts, area)

@@ -283,14 +283,14 @@ def test_vce_near_limit(target):
 # document, Schematic figures. These move with the design and the spiral model, so a change to
 # either needs new values here.
 ON_SCHEMATIC = {
-    "op": dict(idd_ma=1.586, vce_max_v=1.120, mos_vmax_v=0.518),
-    "sp": dict(s21_min_db=14.378, s11_max_db=-12.791, s22_max_db=-3.150, s21_db=14.892, k_min=1.120, mu_min=1.000),
-    "noise": dict(nf_db=1.721),
+    "op": dict(idd_ma=1.600, vce_max_v=1.121, mos_vmax_v=0.518),
+    "sp": dict(s21_min_db=16.744, s11_max_db=-10.030, s22_max_db=-9.267, s21_db=16.809, k_min=1.074, mu_min=1.000),
+    "noise": dict(nf_db=1.698),
 }
 ON_STAND_IN_SPIRAL = {
-    "op": dict(idd_ma=1.612, vce_max_v=1.111, mos_vmax_v=0.518),
-    "sp": dict(s21_min_db=15.317, s11_max_db=-15.534, s22_max_db=-7.284, s21_db=15.662, k_min=-3.816, mu_min=-1.116),
-    "noise": dict(nf_db=1.898),
+    "op": dict(idd_ma=1.627, vce_max_v=1.114, mos_vmax_v=0.518),
+    "sp": dict(s21_min_db=15.350, s11_max_db=-12.427, s22_max_db=-8.075, s21_db=15.553, k_min=-0.135, mu_min=0.725),
+    "noise": dict(nf_db=1.881),
 }
 
 

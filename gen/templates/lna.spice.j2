@@ -1,6 +1,6 @@
 {{ first_line }}
 .subckt lna RFIN RFOUT VCC VSS
-{% if q1 or q2 or le or cex %}
+{% if q1 or q2 or le or cex or c_sn or r_sn %}
 * cascode
 {% endif %}
 {% if q1 %}
@@ -14,6 +14,12 @@ XLE e1 VSS VSS inductor2 w={{ le.w }} s={{ le.s }} d={{ le.d }} nr_r={{ le.nr_r 
 {% endif %}
 {% if cex %}
 XCEX e1 base1 cap_cmim w={{ cex.w }} l={{ cex.l }} m=1
+{% endif %}
+{% if c_sn %}
+XCSN e1 sn cap_cmim w={{ c_sn.w }} l={{ c_sn.l }} m=1
+{% endif %}
+{% if r_sn %}
+XRSN sn VSS VSS rppd w={{ r_sn.w }} l={{ r_sn.l }} b={{ r_sn.b }} m=1
 {% endif %}
 {% if cs or lp or c1 %}
 * input match
