@@ -269,6 +269,11 @@ def input_side(block, sized, parts, area):
         strap(block, "e1", "TopMetal2", rect(frame.left, pad.top - 0.5, frame.right, bar.bottom + 0.5))
         block.box("Metal5", rect(column[0], cex.box.bottom, cex.box.left + 1.0, cex.box.top), net="base1")
         top = cex.box.bottom - 3.0
+    elif "c_sn" in sized:
+        # without Cex the snubber takes its place under Q1, with room for R_sn below it
+        size = sized["c_sn"]
+        top -= block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox().height() + 12.0
+    parts["column"] = column
 
     # Cs under them: top plate on base1, bottom plate led out below to the RFIN strap
     size = sized["cs"]
@@ -351,9 +356,8 @@ def snubber(block, router, sized, parts, area):
     bar = parts["e1_bar"]
     size = sized["c_sn"]
     cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
-    beside = parts["cex"].box.right if "cex" in parts else parts["q1"].box.right
-    c_sn = cmim(block, size["w"], size["l"], {"top": "e1", "bottom": "sn"}, beside + 1.0,
-                bar.bottom - 2.0 - cell.height())
+    left = parts["cex"].box.right + 1.0 if "cex" in parts else parts["column"][1] + 1.1
+    c_sn = cmim(block, size["w"], size["l"], {"top": "e1", "bottom": "sn"}, left, bar.bottom - 2.0 - cell.height())
     parts["c_sn"] = c_sn
     pad = top_pad(block, c_sn)
     strap(block, "e1", "TopMetal2", rect(pad.left, pad.top - 0.5, pad.right, bar.bottom + 0.5))
