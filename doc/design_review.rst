@@ -2,9 +2,10 @@ Design review table
 ===================
 
 The plan was reviewed before design work began (first review, findings R1 to R10) and read again later
-(second review, cases S1 to S3). The table says what the project does about each finding, and which test
-or run holds it. A finding whose part is not built yet names that part, and the part stands in
-``signoff/pending``.
+(second review, cases S1 to S3). The landed block (B rows), the area-search plan (A rows) and the floor-plan
+change (F, C8, C9 and D rows) were reviewed after that. The table says what the project does about each finding,
+and which test or run holds it. A finding whose part is not built yet, or whose row is missed, names that part or
+row as open.
 
 First review
 ------------
@@ -22,21 +23,34 @@ First review
      - The deviation f_d compared Yopt with Yin instead of its conjugate, so its least point ran to the
        edge of the grid (Cex = 0).
      - high
-     - The engine will use f_d = (Gin - Gopt)^2 + (Bin + Bopt)^2, an Le grid to 2 nH, and an error for a
-       least point on the grid edge.
-     - not built yet (``kiemat:engine``)
+     - The noise engine (``kiemat/noise.py``) sweeps f_d = (Gin - Gopt)^2 + (Bin + Bopt)^2, the source being
+       the conjugate of Yin, on an 81 x 81 grid with Cex 0 to 2 pF and Le 0 to 2 nH, refines the least point,
+       and fails on a least point at the grid edge. On the paper's transistor the optimum lies inside the grid
+       (Cex 0.148 pF, Le 1.035 nH), Bin Bopt < 0, and F with the source at conj(Yin) equals Fmin (the sizing
+       engine document, Engine). ``make check-invariants`` holds the engine's Fmin and Yopt to noise
+       parameters fitted to ngspice at all six corners (within 0.03 dB and 2.7% on 6800d06).
+     - ``tests/test_noise.py`` (optimum inside the grid, conjugate match, the same-sign source missing, a
+       least point on the edge failing); ``make check-invariants`` and the fault ``yopt_sign_swap``
    * - R2
      - The operating point lacks the overlap capacitances CBEO and CBCO, so Bin missed by 20 to 26%.
      - high
-     - The hand calculation in the design document adds CBEO and CBCO with the card's Nx scaling. The
-       device-data tool and its .ac test are not built yet.
-     - hand calculation in the design document; ``kiemat:device_data``
+     - ``python -m kiemat devices`` finds the npn13G2's small-signal data at each corner and adds CBEO and
+       CBCO from the card with its Nx scaling. At typ_0 its Cpi + Cmu is 57.81 fF against 57.87 fF from a
+       100 MHz .ac of the same device. The admittance invariant of ``make check-invariants`` holds the
+       engine's Gin and Bin to the ngspice .ac within 10% at the sized Cex and at 0.1 pF, at all six corners
+       (worst 9.4%, slow_85), and the forms without Cbc must miss the 0.1 pF stage (33 to 39%).
+     - ``tests/test_devices.py`` (capacitance against the .ac); ``make check-invariants`` and the fault
+       ``engine_drop_cbc``
    * - R3
      - The area search saw NF and S11 only and shrank Lc until S21 failed.
      - high
-     - The first cut is sized on the whole amplifier (tank, Cout, 50 ohm load) with S21 at all six corners
-       on the schematic before layout. The area search is not built yet.
-     - sp bench at six corners in ``signoff run``; ``kiemat:area_search``
+     - The area search (``make size``, ``kiemat/area.py``) sizes the whole amplifier with the amplifier
+       engine (``kiemat/amplifier.py``: Q1, Q2, the Lc tank, Cout and the 50 ohm load) and holds S21 at all
+       six corners with a 13 dB target, 1 dB over the row (the area search document). Its recorded run found
+       no trial that meets every target, so the committed sizing is a hand retune, which meets S21 at all six
+       corners on the extraction (least 12.62 dB, slow_85).
+     - ``tests/test_area.py`` (each target just inside and just past); sp bench at six corners; open:
+       ``kiemat:area_search``
    * - R4
      - The MIM corners move the input resonance by about 5%, so a match centred at typical fails at fast
        (low edge) and slow (high edge).
@@ -250,3 +264,150 @@ ngspice and in its choice. Only the rbp term of A4, the spiral variable of A5 an
      - low
      - Characterise at the VCE that each corner and current imply, and read Ccs per emitter count.
      - ``kiemat:area_bias``
+
+Review of the floor-plan change
+-------------------------------
+
+The floor-plan issue lists eight findings from the review of the honest block, numbered F1 to F8 here, and the
+review of the floor-plan change (D1 to D5) read the plan of the change against the specification with its budgets
+recomputed, without simulation. C8 and C9 are findings of the honest block that the change answers as well.
+Both reviews are in "Design review of the plan" (sections "Review of the honest block" and "Review of the
+floor-plan change"). The figures below are from the committed block: the sign-off sim run of op, sp, noise and
+coupled, the paths bench, and the runs named in the design document.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - The extracted block read NF 4.87 to 6.37 dB against 1.71 to 2.78 dB on the schematic, because the RF
+       paths were 2 um maze routes with single top-via cuts (Lp's foot to C1 22.8 ohm, C1's return 26.2 ohm).
+     - high
+     - Every RF path is a planned strap on TopMetal1 and TopMetal2 with via arrays, and no RF path is
+       maze-routed. Lp's foot reaches C1 through 0.065 to 0.071 ohm and C1 returns through 0.131 to
+       0.166 ohm (0 to 85 C). The extracted block reads NF 1.80 to 2.90 dB.
+     - path rows ``path_*`` through the paths bench; nf_db row; design document, Path resistances and
+       Sign-off figures
+   * - F2
+     - Lowering the input path's resistance alone made the block unstable, because C1's return shared its
+       path with C_dec's.
+     - high
+     - C1's bottom plate has its own TopMetal1 return down the VSS strap to the pin, kept apart from C_dec's,
+       which runs down Lp's side of the gap to the trunk. Both are path rows and both are met. The mu rows
+       still miss over the package range (least 0.889, and 0.843 with the coupling, at fast_0 with 0.5 nH VSS
+       and 1 nH VCC), from the VSS lead (F6).
+     - ``path_c1_return_ohm``, ``path_cdec_return_ohm``; open: ``lna:spec:mu_min``,
+       ``lna:spec:coupled_mu_min``
+   * - F3
+     - The path budget rests on d(F - 1)/dR at slow_85, 0.070 per ohm at Lp's foot and 0.050 per ohm on
+       C1's return on the first cut.
+     - high
+     - The rates were measured again on the damped retune with ``benches/sensitivity.py`` (1 ohm per path,
+       slow_85 and fast_85): about 0.050 per ohm at Lp's foot and on C1's return at slow_85. The limits give
+       0.0601 of F at slow_85 with every path at its limit, inside half the headroom (0.07194).
+     - ``tests/test_sensitivity.py``, ``tests/test_paths.py``; design document, Path resistances
+   * - F4
+     - TopMetal2 is 11 mohm/sq, but a single TopVia2 cut is about 1.1 ohm, so a strap needs via arrays.
+     - high
+     - Every change of metal on an RF strap is an array across the strap. C1's pad lands on its plate through
+       100 TopVia2 cuts (11 mohm). A hand check of Lp's foot to C1 on the GDS with the specification's values
+       is within 1.6% of the extraction's metal and TopVia2 part at 85 C. The other 42 mohm of that path lie in
+       kpex's model of the MIM plate and were not checked by hand.
+     - ``path_lp_c1_ohm``; design document, Path resistances (hand check)
+   * - F5
+     - The first cut missed S21 at fast_85 even with no wiring (11.74 dB), and the earlier retune that met it
+       placed at 0.388 mm2.
+     - high
+     - The review retune, with Cex and the snubber set on the extraction, meets S21 at all six corners on the
+       extraction (least 12.62 dB at slow_85, 15.73 dB at fast_85) in a placed block of 336,960 um2 against
+       the 350,000 um2 row.
+     - s21_min_db and core_area rows; design document, Retune and Layout
+   * - F6
+     - The schematic alone was not unconditionally stable (mu 0.882), so damping is needed, with its NF cost
+       stated.
+     - high
+     - See C8.
+     - See C8.
+   * - F7
+     - k(Lp, Lc) of -0.016 as placed took mu to 0.359; Lc mirrored gives +0.016.
+     - high
+     - See C9.
+     - See C9.
+   * - F8
+     - kiemat.pex wrote wiring resistors on MIM without tc1 and without a word.
+     - medium
+     - A wiring resistor on a layer in neither the tc1 table nor the list of layers without one fails the
+       extraction and names the layer. GatPoly carries 3.1e-3 (SG13G2 Process Specification, 2.7, Rsil TC1),
+       and MIM is listed as having none (2.13 gives none, and the coefficients of 2.12 are those of the
+       capacitance).
+     - ``tests/test_pex.py``; design document, Extraction
+   * - C8
+     - The schematic alone, with no wiring and no coupling, was not unconditionally stable over the package
+       range: least mu 0.882 at fast_0 with 0.5 nH VSS and 1 nH VCC, 19 of 54 combinations under 1.
+     - high
+     - R_L was shortened from 21.6 to 8.5 um in the review retune, whose schematic has mu of 1 or more at
+       all 54 combinations (``signoff sim --schematic``). The extraction showed a dip that the schematic did
+       not (mu -0.811 near 40 GHz), which the emitter snubber C_sn, R_sn removes. The committed schematic,
+       with the snubber and Cex 11 um, has mu under 1 at 21 of 54 combinations (least 0.983 at fast_0 with
+       0.5 nH VSS and no VCC lead, sp bench runs on the schematic). The snubber costs 0.019 to
+       0.029 dB of NF and 0.17 to 0.21 dB of S21 on the schematic, per corner. R_L's cost (0.010 to 0.016 dB)
+       is from a study on the review retune, not run again. A dip near 12 to 13 GHz with a 0.5 nH VSS lead
+       remains (least mu 0.889), and the search does not carry mu over the leads.
+     - design document, Package and stability; open: ``lna:spec:mu_min``, ``lna:spec:coupled_mu_min``,
+       ``kiemat:area_stability``
+   * - C9
+     - k(Lp, Lc) = -0.016 as placed took the schematic's mu to 0.359, and distance alone could not mend it
+       within the core_area row. With Lc reversed k was +0.016 and least mu 0.984.
+     - high
+     - Lc is drawn mirrored (``LOAD_ORIENTATION = (90, True)``) and reached by planned straps. The coupled
+       bench reads k(Lp, Lc) = +0.01432 (M +100.3 pH) on the placed block. The Neumann integral over the
+       solved DC current was not run again on this layout; the sign agrees with the drawn winding test. The
+       fault entry with the original sense is judged on coupled_mu_min, which is missed without the fault
+       (0.843), so it can catch nothing yet.
+     - ``tests/test_coupling.py``; coupled rows; fault ``lc_original_sense``; open:
+       ``lna:spec:coupled_mu_min``, ``lna:faults:lc_original_sense``
+   * - D1
+     - The path limits overspent the headroom: 0.5 ohm at Lp's foot and 0.7 ohm on C1's return took 71% of
+       it before the other paths.
+     - high
+     - The limits were derived again as an allocation on the damped retune (0.15 to 0.3 ohm on the RF paths,
+       2.5 ohm on the bias returns). With every path at its limit they take 0.0601 of F at slow_85, NF
+       2.81 dB with the schematic. On the extraction the paths use 0.0504, but three rows are missed:
+       cs_base (0.23 ohm), q1_le (1.36 ohm) and q2_cout (1.25 ohm) at 85 C.
+     - ``tests/test_paths.py`` (a case just inside and just past each limit); open:
+       ``lna:spec:path_cs_base_ohm``, ``lna:spec:path_q1_le_ohm``, ``lna:spec:path_q2_cout_ohm``
+   * - D2
+     - The damping had no NF allowance.
+     - high
+     - The damping sits outside the input noise path (R_L across the tank, the snubber at the emitter), its
+       NF cost is stated per corner (see C8), and the path rates were measured on the damped schematic.
+     - nf_db row; design document, Package and stability
+   * - D3
+     - No sizing in hand met S21 and the area row together, and C1 and the straps were not in the placement
+       model.
+     - high
+     - The retune meets S21 at all six corners on the extraction in a placed block of 336,960 um2, which the
+       design document gives. The search's placement model was not updated for C1, the straps and the 80 um
+       channel.
+     - core_area row; open: ``kiemat:area_placement``
+   * - D4
+     - The mirrored winding was shown only on the first cut, the coupled row depends on the size of k and not
+       only its sign, and mirroring Lp instead was never run.
+     - medium
+     - Lc is the spiral drawn reversed, and Lp is not mirrored. Plain and coupled mu were run on the retuned,
+       placed block, and the coupled row is the worse (0.843 against 0.889). The snubber was sized on plain
+       runs of the extraction, not against the coupled row.
+     - coupled_mu_min; fault ``lc_original_sense``; open: ``lna:spec:coupled_mu_min``
+   * - D5
+     - The layout section asked for inductors spaced at least their own width apart, 346 to 369 um for the
+       retune's spirals.
+     - low
+     - The layout keeps 20 um between the IND markers and an 80 um channel between Lp and Le, and sets the
+       coupling by Lc's winding sense, which the coupled rows judge. The placement model does not hold this
+       floor plan yet.
+     - coupled rows; open: ``kiemat:area_placement``
