@@ -366,7 +366,8 @@ coupled, the paths bench, and the runs named in the design document.
      - high
      - Lc is drawn mirrored (``LOAD_ORIENTATION = (90, True)``) and reached by planned straps. The coupled
        bench reads k(Lp, Lc) = +0.01432 (M +100.3 pH) on the placed block. The Neumann integral over the
-       solved DC current was not run again on this layout; the sign agrees with the drawn winding test. The
+       solved DC current was not run again on this layout. The signs of all three pairs were checked by the
+       rule for coplanar loops with the drawn winding sense (design document, Coupled bench). The
        fault entry with the original sense is judged on coupled_mu_min, which is missed without the fault
        (0.843), so it can catch nothing yet.
      - ``tests/test_coupling.py``; coupled rows; fault ``lc_original_sense``; open:
@@ -392,9 +393,10 @@ coupled, the paths bench, and the runs named in the design document.
        model.
      - high
      - The retune meets S21 at all six corners on the extraction in a placed block of 336,960 um2, which the
-       design document gives. The search's placement model was not updated for C1, the straps and the 80 um
-       channel.
-     - core_area row; open: ``kiemat:area_placement``
+       design document gives. The search's placement model now places the markers with the floor plan's
+       80 um channel, which holds C1 and the straps, and matches the drawn box; it does not check the room of
+       the bias block or the out run for other spirals.
+     - core_area row; ``tests/test_placement.py``; open: ``kiemat:area_placement``
    * - D4
      - The mirrored winding was shown only on the first cut, the coupled row depends on the size of k and not
        only its sign, and mirroring Lp instead was never run.

@@ -1,13 +1,13 @@
-"""Placement model of the block's spirals, as layout/lna.py places their IND markers: the core box from three boxes."""
+"""Placement model of the three IND markers on the RF floor plan: the core box of a trial."""
 
 import functools
 import math
 
 TAN_PI_8 = math.tan(math.pi / 8)
-SPIRAL_SPACE = 20.0  # least distance between IND markers, as the layout
-CHANNEL = 25.71  # between Lp and Le, set by the lead pads and Q1 (the first cut, Nx = 10)
+SPIRAL_SPACE = 20.0  # least distance between IND markers
+CHANNEL = 80.0  # between Lp and Le, holding Q1, Cex, Cs, C1 and the RF straps
 STEP = 5.0  # Lc's left edge is tried every STEP um
-EDGE = 0.45  # the port pads reach this far past Le's marker
+TIE = 1e-9  # boxes within this fraction of the least area tie
 
 
 class PlacementError(Exception):
@@ -50,10 +50,18 @@ def distance(first, second):
                min(_segment_distance(point, *edge) for point in second for edge in edges(first)))
 
 
+def pick(tried):
+    """Of (area, left, bottom) spots, those with the least box and of them the one furthest from Lp."""
+    least = min(area for area, _, _ in tried)
+    tied = [spot for spot in tried if spot[0] <= least * (1 + TIE)]
+    return max(tied, key=lambda spot: (spot[1], -spot[2]))
+
+
 @functools.lru_cache(maxsize=4096)
-def core(lp_box, le_box, lc_box):
-    """The core box (width, height in um) with Lp at the origin, Le beside it past the channel, and Lc across the
-    top: for each left edge its lowest clear spot, and of those the one with the least box."""
+def place(lp_box, le_box, lc_box):
+    """Lc's lower-left corner and the core box (left, bottom, width, height in um) with Lp at the origin, Le beside
+    it past the channel, and Lc across the top: for each left edge its lowest clear spot, and of those the one with
+    the least box, the furthest from Lp on a tie."""
     for name, box in (("Lp", lp_box), ("Le", le_box), ("Lc", lc_box)):
         if not (isinstance(box, (int, float)) and math.isfinite(box) and box > 0):
             raise PlacementError(f"{name} box {box!r} um")
@@ -65,15 +73,19 @@ def core(lp_box, le_box, lc_box):
         shape = octagon(left, bottom, lc_box)
         return all(distance(shape, other) >= SPIRAL_SPACE for other in lower)
 
-    best = None
-    steps = int((width + lc_box / 2) / STEP) + 1
-    for step in range(steps):
-        left = width - lc_box / 2 - step * STEP
+    def lowest(left):
         low, high = 0.0, height + SPIRAL_SPACE
         while high - low > 0.25:
             middle = (low + high) / 2
             low, high = (low, middle) if clear(left, middle) else (middle, high)
-        box = (max(width, left + lc_box) - min(0.0, left) + EDGE, max(height, high + lc_box))
-        if best is None or box[0] * box[1] < best[0] * best[1]:
-            best = box
-    return best
+        area = (max(width, left + lc_box) - min(0.0, left)) * max(height, high + lc_box)
+        return area, left, high
+
+    steps = int((width + lc_box / 2) / STEP) + 1
+    _, left, bottom = pick([lowest(width - lc_box / 2 - step * STEP) for step in range(steps)])
+    return left, bottom, max(width, left + lc_box) - min(0.0, left), max(height, bottom + lc_box)
+
+
+def core(lp_box, le_box, lc_box):
+    """The core box (width, height in um) of the three markers as placed."""
+    return place(lp_box, le_box, lc_box)[2:]

@@ -1,4 +1,4 @@
-"""Placement model of the spirals against hand geometry and the drawn first cut."""
+"""Placement model of the spirals against hand geometry and the drawn floor plan."""
 
 import math
 
@@ -29,11 +29,40 @@ def test_distance_by_hand():
     assert placement.distance(one, other) == pytest.approx(placement.distance(other, one))
 
 
-def test_first_cut_against_its_layout():
-    # the drawn first cut (build of 7645f17): markers 306.68, 204.46 and 346.90 um, core 537.30 x 606.745 um
-    width, height = placement.core(306.68, 204.46, 346.90)
-    assert width * height == pytest.approx(537.30 * 606.745, rel=0.01)
-    assert height == pytest.approx(606.745, rel=0.01)
+def test_floor_plan_against_its_layout():
+    # build of c49e010 (layout as of 0b443ee): markers Lp (0,0;326.68,326.68), Le (406.68,0;611.14,204.46),
+    # Lc (282.69,224.46;609.59,551.36), top cell (0,0;611.14,551.36)
+    left, bottom, width, height = placement.place(326.68, 204.46, 326.90)
+    # Lc's box ties at the left edges 267.69 to 282.69 um, and the layout took the last
+    assert (left, bottom) == pytest.approx((282.69, 224.46), abs=0.05)
+    assert (width, height) == pytest.approx((611.14, 551.36), abs=0.05)
+    # A channel 5 um off moves the area by 0.8%, so the area is held to 0.01%.
+    assert width * height == pytest.approx(611.14 * 551.36, rel=1e-4)
+    assert placement.core(326.68, 204.46, 326.90) == (width, height)
+
+
+def test_tie_goes_furthest_from_lp():
+    near, far = (1.0e5, 100.0, 20.0), (1.0e5, 105.0, 30.0)
+    assert placement.pick([near, far]) == far
+    assert placement.pick([far, near]) == far
+
+    # within the tie fraction of the least area
+    smaller = (1.0e5 * (1 - 1e-12), 100.0, 20.0)
+    assert placement.pick([smaller, far]) == far
+    assert placement.pick([far, smaller]) == far
+
+    # a clearly smaller box wins wherever it is
+    least = (0.9e5, 95.0, 40.0)
+    assert placement.pick([far, least, near]) == least
+    assert placement.pick([near, least, far]) == least
+
+
+def test_tie_in_the_placement():
+    # Lc of 100 um fits above Le and beside Lp at every left edge from 315 to 380 um, all with a 480 x 300 um box
+    left, bottom, width, height = placement.place(300.0, 100.0, 100.0)
+    assert (width, height) == pytest.approx((480.0, 300.0))
+    assert left == pytest.approx(380.0)
+    assert bottom == pytest.approx(120.0, abs=0.25)
 
 
 def test_larger_spirals_need_a_larger_core():

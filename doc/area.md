@@ -65,9 +65,15 @@ margin, at the worst corner of each:
 | idd_ma | 2.0 mA | 2.0 mA |
 | core_area | 350000 um2 | 350000 um2 from the placement model |
 
-The placement model (`kiemat/placement.py`) places the IND markers as `layout/lna.py` does: Lp at the origin, Le
-beside it past a 25.7 um channel, and Lc across the top at its lowest spot that keeps 20 um from both markers.
-On the first cut it gives 540.8 x 603.9 um against the drawn 537.3 x 606.7 um (0.2% in area).
+The placement model (`kiemat/placement.py`) places the IND markers as `layout/lna.py` does on the RF floor plan. Lp
+is placed at the origin and Le beside it past an 80 um channel, which holds Q1, Cex, Cs, C1 and the RF straps. Lc
+goes across the top at its lowest spot that keeps 20 um from both markers, and of the spots with the least box we
+take the one furthest from Lp. The core box is the union of the three markers, because nothing of the block reaches
+past them. For the committed floor plan (a build of c49e010) the model gives 611.14 x 551.36 um, the drawn block to
+within 0.01 um.
+
+The run recorded under First run used the first cut's placement model, with a 25.71 um channel between Lp and Le
+that has no room for C1 and the straps. The search was not run again with the floor plan's model.
 
 The sampler runs with seed 1 for 3000 trials and takes the constraints as optuna's constrained TPE. A progress
 line is printed every 50 trials. The ten trials that miss the targets least are then polished by Nelder-Mead
@@ -85,7 +91,9 @@ sweep as well) took 6.4 s, about 280 times as long. Since no trial was feasible,
 which the best area stopped improving.
 
 The polished trial that misses least, from trial 2960, has 226706 um2 of spiral cells (12% under the first cut's
-256196 um2) and a placed core of 299490 um2 in the model. It takes Lp w 6, s 3.0, d 130 um, 4 turns; Le w 12,
+256196 um2) and a placed core of 299490 um2 in the first cut's placement model. The floor plan's model places the
+same three cells in 570.1 x 556.5 um (317272 um2, from `placement.core` on their boxes alone).
+It takes Lp w 6, s 3.0, d 130 um, 4 turns; Le w 12,
 s 3.0, d 120 um, 2 turns; Lc w 8, s 3.0, d 140 um, 6 turns; Cs 30.5, Cex 19.7, C1 75 and Cout 19.9 um square;
 R_L 49.4 um and R_b2 1.3 um long; two Q1 instances of Nx = 8 at a design current of 1.51 mA. NF is where it
 stops:

@@ -424,9 +424,12 @@ spiral on w, s, d and nr_r within 1%. The deck joins a spiral lead to its net on
 outside the marker, so no route enters a marker. `signoff run signoff/lna.toml --only drc,lvs` passes on the
 committed layout, snubber included.
 
-The placement model of the area search (`kiemat/placement.py`) was not updated for this floor plan. It still
-places the markers with the first cut's 25.7 um channel and holds no room for C1 or the straps, so the search's
-core area does not predict this block (open, `kiemat:area_placement`).
+The placement model of the area search (`kiemat/placement.py`) places the three markers as this floor plan
+does: the 80 um channel holds Q1, Cex, Cs, C1 and their straps, and of the spots with the least box Lc takes the
+one furthest from Lp. For the committed spirals it gives Lc at (282.69, 224.46) um in a 611.14 x 551.36 um box,
+the drawn box (`tests/test_placement.py`). It does not check that the bias block, C2 and C_dec fit in the room
+above Lp for other spirals, nor that the out run finds its way (it does not for a doubled Le, see "Faults"), so
+that part stays open (`kiemat:area_placement`).
 
 ## Extraction
 
@@ -653,10 +656,16 @@ trunk.
 | Le, Lc | +0.01067 | +40.0 pH |
 
 Lc is drawn mirrored, so its coupling to Lp is positive. On the first cut, drawn in the original sense, it was
--0.0160 (M -111.8 pH). The sign was not checked again by a second method on this layout (the Neumann integral over the
-solved DC current of Design review of the plan, Review of the honest block, C9). It agrees with the drawn winding
-test (`tests/test_coupling.py`, winding clockwise from LA) and with the result of the review of the floor-plan
-change that mirroring Lc turns k(Lp, Lc) from -0.0165 to +0.0165. The dipole estimate made on the first cut (20 to 40% under the Neumann sum at those distances) was not
+-0.0160 (M -111.8 pH). The review's second method (the Neumann integral over the solved DC current, Design review of the plan, Review of
+the honest block, C9) was not run again on this layout. The signs were checked instead by the rule for coplanar
+loops side by side: the field of one loop returns outside it, so two loops couple negatively when their currents
+circulate in the same sense and positively when they circulate in opposite senses. inductor2 winds clockwise
+from LA, its left lead as drawn (`tests/test_coupling.py`, drawn winding test), and LA carries the first node of
+each spiral in the schematic (base1, e1 and VCC), where the K lines put their dots. Rotation keeps the sense and
+mirroring reverses it, so Lp and Le (not mirrored) circulate alike and Lc (mirrored) the other way. The rule gives
+k(Lp, Le) < 0, k(Lp, Lc) > 0 and k(Le, Lc) > 0, the three signs the bench printed. It says nothing of the size of
+k. The review of the floor-plan change found the same flip of k(Lp, Lc), -0.0165 to +0.0165, when Lc was
+mirrored. The dipole estimate made on the first cut (20 to 40% under the Neumann sum at those distances) was not
 made again. `tests/test_coupling.py` holds the dipole ratio for a placed pair, the Neumann integral against
 Maxwell's formula for coaxial loops, and the sign flip of a mirrored instance.
 
