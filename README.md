@@ -20,6 +20,7 @@ copies and never change. The design is described in `doc/lna.md`.
     make lna      # schematic, layout, own extraction, and the extracted block's figures at every corner
     make returns  # resistance of each RF ground return, and its partial inductance along the drawn path
     make coupled  # the coupled bench at every corner (signoff sim signoff/lna.toml coupled)
+    signoff sim signoff/lna.toml paths  # each RF path's resistance at 0 and 85 C against its row
     make test     # everything from source, the tests, then signoff run signoff/lna.toml
     make field-study  # the spirals' metal in the field solver against the model (outside CI, tens of minutes)
     make check-invariants  # the noise engine against ngspice at every corner (signoff's engine faults run it)
