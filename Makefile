@@ -18,7 +18,7 @@ export PDK_ROOT ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: check-invariants field-study spirals spirals-grid spirals-gds report size bias lna setup netlist netlist-fallback gds extract returns coupled coupled-run paths-run signoff test pytest clean
+.PHONY: check-invariants check-py312 field-study spirals spirals-grid spirals-gds report size bias lna setup netlist netlist-fallback gds extract returns coupled coupled-run paths-run signoff test pytest clean
 
 # start and end of a long step, with the time
 step = @echo "== $(1) ($$(date +%H:%M:%S))"
@@ -59,8 +59,10 @@ $(VENVS)/field/.done: requirements-field.txt
 
 PY312_MISSING = kpex venv: $(if $(PY312),PY312=$(PY312) does not run as Python 3.12,no Python 3.12 runs as any of $(PY312_PLACES); give one as PY312=)
 
-$(VENVS)/kpex/.done: requirements-pex.txt
+check-py312:
 	@"$(PY312)" -c 'import sys; sys.exit(sys.version_info[:2] != (3, 12))' >/dev/null 2>&1 || { echo "$(PY312_MISSING)" >&2; exit 1; }
+
+$(VENVS)/kpex/.done: requirements-pex.txt | check-py312
 	$(call step,kpex venv: start)
 	$(PY312) -m venv $(VENVS)/kpex
 	$(VENVS)/kpex/bin/pip install -q -r requirements-pex.txt

@@ -7,20 +7,15 @@ import math
 import sys
 from pathlib import Path
 
-# path: instance, terminal (1 is the first), the net that terminal is on
-PATHS = {
-    "rfin_cs": ("XCS", 2, "RFIN"),
-    "cs_base": ("XCS", 1, "base1"),
-    "lp_base": ("XLP", 1, "base1"),
-    "lp_c1": ("XLP", 2, "vb1"),
-    "c1_return": ("XC1", 2, "VSS"),
-    "le_return": ("XLE", 2, "VSS"),
-    "q1_le": ("XQ1", 3, "e1"),
-    "q2_cout": ("XQ2", 1, "out"),
-    "cout_rfout": ("XCOUT", 2, "RFOUT"),
-    "cdec_return": ("XCDEC", 2, "VSS"),
-    "c2_return": ("XC2", 2, "VSS"),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kiemat import paths as rf_paths  # noqa: E402
+from kiemat.pex import BODY  # noqa: E402
+
+# path: instance, terminal (1 is the first, None for the one terminal on the net), the net. The resistor goes in
+# at the path's first device, the paths being those of the paths bench.
+PATHS = {figure.removesuffix("_ohm"): (first or second, None, net)
+         for figure, net, first, second in rf_paths.PATHS}
 
 
 class SensitivityError(Exception):
@@ -46,9 +41,9 @@ def insert(text, cell, series, paths=PATHS):
         if name not in paths:
             raise SensitivityError(f"no path {name!r}; the paths are {', '.join(paths)}")
         instance, terminal, net = paths[name]
-        key = (instance.lower(), terminal)
+        key = (instance.lower(), terminal if terminal is not None else net.lower())
         if key in wanted.values():
-            raise SensitivityError(f"{name}: {instance} terminal {terminal} already has a resistor")
+            raise SensitivityError(f"{name}: {instance} at {terminal or net} already has a resistor")
         wanted[name] = key
         ohms_of(name, value)
 
@@ -79,6 +74,13 @@ def insert(text, cell, series, paths=PATHS):
                 if key[0] != head:
                     continue
                 _, terminal, net = paths[name]
+                if terminal is None:
+                    body = BODY.get(words[positional[-1]].lower())
+                    on_net = [number for number, index in enumerate(terminals, 1)
+                              if words[index].lower() == net.lower() and number - 1 != body]
+                    if len(on_net) != 1:
+                        raise SensitivityError(f"{name}: {words[0]} has {len(on_net)} terminals on {net}, not one")
+                    terminal = on_net[0]
                 if not 1 <= terminal <= len(terminals):
                     raise SensitivityError(f"{name}: {words[0]} has no terminal {terminal}, only {len(terminals)}")
                 index = terminals[terminal - 1]

@@ -17,15 +17,29 @@ FIGURES = (
     ("idd_ma", "Idd", "mA", 3, max),
 )
 
-# The sp bench's own .param values. A row without an 'at' is run at these, and where the figure
-# is swept over the leads, the row at exactly these is taken.
-NOMINAL = {"lvss": "0.2n", "lvcc": "1n"}
-
-NETLISTS = {"layout": "the extracted netlist", "schematic": "the schematic"}
+SP_BENCH = Path(__file__).resolve().parent.parent / "benches" / "sp.sp"
 
 
 class SummaryError(Exception):
     pass
+
+
+def bench_leads(deck):
+    """The package leads of a bench deck, from its .param line."""
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            leads = dict(word.partition("=")[::2] for word in words[1:])
+            if {"lvss", "lvcc"} <= leads.keys():
+                return {"lvss": leads["lvss"], "lvcc": leads["lvcc"]}
+    raise SummaryError(f"{deck}: no .param line with lvss and lvcc")
+
+
+# The sp bench's own .param values. A row without an 'at' is run at these, and where the figure
+# is swept over the leads, the row at exactly these is taken.
+NOMINAL = bench_leads(SP_BENCH)
+
+NETLISTS = {"layout": "the extracted netlist", "schematic": "the schematic"}
 
 
 def corners_of(limits):

@@ -106,6 +106,11 @@ def fit(block, make, area, target, keep=4.0):
     return make(left + offset.x, bottom + offset.y, False)
 
 
+def cmim_cell(block, size):
+    """The box of the cmim PCell for a sized capacitor, before it is placed."""
+    return block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+
+
 def capacitor(block, size, nets):
     return lambda x, y, dry: cmim(block, size["w"], size["l"], nets, x, y, dry=dry)
 
@@ -262,7 +267,7 @@ def input_side(block, sized, parts, area):
     top = min(low, bar.bottom) - 3.0
     if "cex" in sized:
         size = sized["cex"]
-        height = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox().height()
+        height = cmim_cell(block, size).height()
         cex = cmim(block, size["w"], size["l"], {"top": "e1", "bottom": "base1"}, column[1] + 1.1, top - height)
         parts["cex"] = cex
         pad = top_pad(block, cex)
@@ -272,12 +277,12 @@ def input_side(block, sized, parts, area):
     elif "c_sn" in sized:
         # without Cex the snubber takes its place under Q1, with room for R_sn below it
         size = sized["c_sn"]
-        top -= block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox().height() + 12.0
+        top -= cmim_cell(block, size).height() + 12.0
     parts["column"] = column
 
     # Cs under them: top plate on base1, bottom plate led out below to the RFIN strap
     size = sized["cs"]
-    height = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox().height()
+    height = cmim_cell(block, size).height()
     cs = cmim(block, size["w"], size["l"], {"top": "base1", "bottom": "RFIN"}, column[0], top - height)
     parts["cs"] = cs
     pad = top_pad(block, cs)
@@ -293,8 +298,7 @@ def input_side(block, sized, parts, area):
     # VSS: Le's foot straight down to the pin on TopMetal2 and TopMetal1 together
     foot = rect(ground[0], area.bottom, wall_right - MARKER_CLEARANCE, ground_lead.top)
     strap(block, "VSS", "TopMetal2", foot)
-    block.stack(rect(ground[0], area.bottom, wall_right - MARKER_CLEARANCE, ground_lead.top), "TopMetal1",
-                "TopMetal2", net="VSS")
+    block.stack(foot, "TopMetal1", "TopMetal2", net="VSS")
     pin = rect(ground[0], area.bottom, wall_right - MARKER_CLEARANCE, area.bottom + PIN)
     block.label("TopMetal2", "VSS", pin, port=True)
     parts["vss_pin"] = pin
@@ -308,7 +312,7 @@ def input_side(block, sized, parts, area):
 
     # C1 beside Lp's foot lead, above Q1, clear of Lc
     size = sized["c1"]
-    cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+    cell = cmim_cell(block, size)
     room = db.DBox(column[0] + 2.0, max(high, bar.top) + 12.0, wall_right + 200.0, area.top)
     target = db.DPoint(room.left + cell.width() / 2, foot_lead.center().y)
     left, bottom = spot(block, room, cell.width(), cell.height(), target, 1.0)
@@ -336,8 +340,7 @@ def input_side(block, sized, parts, area):
     # VSS trunk up the Lp wall, from the pin along the bottom edge; the bias and decoupling grounds join it above
     # The trunk ends where the gap between Lp and Lc begins, on Lp's side of it, which the grounds keep to.
     top = foot_lead.top + STRAP
-    lp = parts["lp"].marker_box
-    chamfer = lp.right + lp.top - lp.width() * (1 - TAN_PI_8) / 2
+    chamfer = gap_chamfer(parts)
     while (clear_of_markers(block, rect(trunk[0], area.bottom, trunk[1], top + 1.0), 1.0)
            and trunk[1] + top + 1.0 < chamfer + GAP_SHARE - 4.0):
         top += 1.0
@@ -355,7 +358,7 @@ def snubber(block, router, sized, parts, area):
         return
     bar = parts["e1_bar"]
     size = sized["c_sn"]
-    cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+    cell = cmim_cell(block, size)
     left = parts["cex"].box.right + 1.0 if "cex" in parts else parts["column"][1] + 1.1
     c_sn = cmim(block, size["w"], size["l"], {"top": "e1", "bottom": "sn"}, left, bar.bottom - 2.0 - cell.height())
     parts["c_sn"] = c_sn
@@ -417,7 +420,7 @@ def output_side(block, router, sized, parts, area):
 
     # Cout beside the out lead, its top plate on the lead's strap, its bottom plate led out on the far side
     size = sized["cout"]
-    cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+    cell = cmim_cell(block, size)
     cout = cmim(block, size["w"], size["l"], {"top": "out", "bottom": "RFOUT"}, out_lead.left - 4.0 - cell.width(),
                 snap(out_lead.center().y - cell.height() / 2))
     parts["cout"] = cout
@@ -580,7 +583,7 @@ def capacitors(block, router, sized, parts, area):
     for name, nets, target in (("c2", {"top": "vcas", "bottom": "VSS"}, parts["r_cas"].box.center()),
                                ("cdec", {"top": "dec", "bottom": "VSS"}, parts["rdec"].box.center())):
         size = sized[name]
-        cell = block.pcell("cmim", w=f"{size['w']:g}u", l=f"{size['l']:g}u").dbbox()
+        cell = cmim_cell(block, size)
         left, bottom = spot(block, room, cell.width() + 8.0, cell.height(), target, 4.0)
         parts[name] = cmim(block, size["w"], size["l"], nets, left, bottom)
         top_pad(block, parts[name])

@@ -4,12 +4,14 @@ import os
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 def make(*argv, home):
     # An outer make (make pytest) passes its flags and command-line variables down in MAKEFLAGS,
-    # and CI exports PY312, so both are dropped to let each case set its own.
+    # and a caller may export PY312, so both are dropped to let each case set its own.
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PY312", "VENVS")}
     environment["HOME"] = str(home)
@@ -72,25 +74,17 @@ def test_python312_is_the_first_that_runs(tmp_path):
         assert f"\n{expected} -m venv {tmp_path}/venvs/kpex\n" in result.stdout, (places, result.stdout)
 
 
-def test_no_python312_stops_with_a_message(tmp_path):
+@pytest.mark.parametrize("given, message", [
+    ("PY312_PLACES={tmp}/none {wrong}", "kpex venv: no Python 3.12 runs as any of {tmp}/none {wrong}; give one as PY312="),
+    ("PY312={wrong}", "kpex venv: PY312={wrong} does not run as Python 3.12"),
+])
+def test_no_python312_stops_with_a_message(tmp_path, given, message):
     home = tmp_path / "home"
     home.mkdir()
     wrong = fake_python(tmp_path / "wrong", 1)
     stamp = tmp_path / "venvs" / "kpex" / ".done"
 
-    result = make(stamp, f"VENVS={tmp_path}/venvs", f"PY312_PLACES={tmp_path}/none {wrong}", home=home)
+    result = make(stamp, f"VENVS={tmp_path}/venvs", given.format(tmp=tmp_path, wrong=wrong), home=home)
     assert result.returncode != 0
-    assert f"kpex venv: no Python 3.12 runs as any of {tmp_path}/none {wrong}; give one as PY312=" in result.stderr
-    assert not (tmp_path / "venvs").exists()
-
-
-def test_given_python312_that_is_not_one_stops(tmp_path):
-    home = tmp_path / "home"
-    home.mkdir()
-    wrong = fake_python(tmp_path / "wrong", 1)
-    stamp = tmp_path / "venvs" / "kpex" / ".done"
-
-    result = make(stamp, f"VENVS={tmp_path}/venvs", f"PY312={wrong}", home=home)
-    assert result.returncode != 0
-    assert f"kpex venv: PY312={wrong} does not run as Python 3.12" in result.stderr
+    assert message.format(tmp=tmp_path, wrong=wrong) in result.stderr
     assert not (tmp_path / "venvs").exists()

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from kiemat import summary
 from kiemat.summary import SummaryError, corners_of, main, read_values, worst
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -144,3 +145,18 @@ def test_main_in_process(tmp_path, capsys):
     # the same entry point as the command, so a failure shows its traceback here
     assert main(["--limits", str(LIMITS), str(staged(tmp_path, "summary_swept.csv"))]) == 0
     assert "worst" in capsys.readouterr().out
+
+
+def test_leads_come_from_the_sp_bench(tmp_path):
+    deck = tmp_path / "sp.sp"
+    deck.write_text("title\n* package leads\n.param lvcc=0.7n lvss=0.1n\n")
+    assert summary.bench_leads(deck) == {"lvss": "0.1n", "lvcc": "0.7n"}
+    assert summary.bench_leads(summary.SP_BENCH) == summary.NOMINAL
+
+
+@pytest.mark.parametrize("text", ["title\n.param lvcc=1n\n", "title\n", "title\n.param lvss=0.2n vdd=1.5\n"])
+def test_a_deck_without_both_leads_fails(tmp_path, text):
+    deck = tmp_path / "sp.sp"
+    deck.write_text(text)
+    with pytest.raises(SummaryError):
+        summary.bench_leads(deck)

@@ -705,8 +705,9 @@ Four parts of the circuit are there for stability:
   to VSS, placed under the e1 bar beside Cex.
 
 The snubber answers a dip that the extraction showed and the schematic did not. The schematic of the review
-retune, before the two changes of "Retune", has mu of 1 or more at all 54 corner and lead combinations (`signoff
-sim --schematic`, checked again at fast_0 and slow_85). The extraction of the new floor plan without a snubber (Cex 13.53 um) read NF 3.035 dB, S21 12.01 dB and
+retune, before the two changes of "Retune", has mu of 1 or more at all 54 corner and lead combinations (by `signoff
+sim --schematic` in an earlier session whose run folder was not kept, and again in this work at fast_0 and slow_85
+over the nine lead combinations with `python -m kiemat.ngspice benches/sp.sp`). The extraction of the new floor plan without a snubber (Cex 13.53 um) read NF 3.035 dB, S21 12.01 dB and
 S11 -10.49 dB at slow_85, but mu -0.811 at fast_0 with no VSS lead and 0.5 nH in VCC (near 40 GHz), and 0.968 at the
 nominal leads (near 32 GHz). These and the runs below are experiment runs: `python -m kiemat.ngspice
 benches/BENCH.sp` on copies of the extracted netlist with device sizes edited or elements added, by scripts outside
