@@ -12,7 +12,7 @@ copies and never change. The design is described in `doc/lna.md`.
 |---|---|---|
 | RFIN | analog in | RF input, 50 ohm source, DC-blocked on chip |
 | RFOUT | analog out | RF output into 50 ohm, DC-blocked on chip |
-| VCC | supply | 1.5 V nominal |
+| VCC | supply | 1.5 V, and 1.65 V for the VCE row (the range where the rows hold is in the design document, Ports) |
 | VSS | ground | ground and substrate |
 
 ## Use
@@ -71,8 +71,9 @@ The own extraction is kpex in RC mode (wiring resistance and capacitance) follow
 prints kpex's warnings on every run. signoff's netlist can't hold inductance, so the coupled bench
 (`benches/coupled.py`, a bench `command` of `signoff/lna.toml`) adds the mutual inductance of the placed spirals
 and the partial inductance of the RF ground returns from the GDS to signoff's netlist at each corner, runs the sp
-and noise benches on it, and signoff judges its figures in rows of our own. The stability rows hold mu over the
-package range (VSS lead 0 to 0.5 nH, VCC lead 0 to 1 nH).
+and noise benches on it, and signoff judges its figures in rows of our own. The stability rows judge mu over the
+package range (VSS lead 0 to 0.5 nH, VCC lead 0 to 1 nH). Every other RF row is judged in the nominal package
+(0.2 nH VSS lead, 1 nH VCC lead), and S11 misses at some other leads (design document, Package and stability).
 
 `signoff run signoff/lna.toml` judges the block. Only a last line of `SIGNOFF PASS` means the block is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every part of

@@ -12,9 +12,10 @@ cap_cmim, rppd, sg13_lv_nmos and the inductor2 spiral, for which the project wri
 The sizing is a hand retune on the mended spiral model (see "Retune"), drawn on an RF floor plan in which every
 RF path is a planned TopMetal strap on via arrays and has a resistance row of its own. The area search has not
 yet found a design that meets every target (`doc/area.md`), so it did not make this sizing. On the extracted
-block the binding rows (NF, S21, S11, supply current, VCE) are met at all six corners, with the least margin at
-slow_85 (NF 2.90 dB, S21 12.62 dB, S11 -10.49 dB). Three path rows, the two mu rows over the package range and
-three stretch rows are missed (see "Path resistances", "Package and stability" and "Sign-off figures").
+block the binding rows (NF, S21, S11, supply current, VCE) are met at all six corners in the nominal package,
+with the least margin at slow_85 (NF 2.90 dB, S21 12.62 dB, S11 -10.49 dB). Three path rows, the two mu rows
+over the package range and three stretch rows are missed (see "Path resistances", "Package and stability" and
+"Sign-off figures").
 
 ## Ports
 
@@ -22,7 +23,7 @@ three stretch rows are missed (see "Path resistances", "Package and stability" a
 |---|---|---|
 | RFIN | analog in | RF input, 50 ohm source, DC-blocked on chip by Cs |
 | RFOUT | analog out | RF output into 50 ohm, DC-blocked on chip by Cout |
-| VCC | supply | 1.5 V nominal, 1.65 V for the VCE row |
+| VCC | supply | 1.5 V, and 1.65 V for the VCE row. NF, S21 and S11 hold from 1.40 to 1.65 V. At 1.35 V the slow corners miss S11, and slow_85 misses S21 and NF as well. From 1.55 V fast_85 draws more than 2.0 mA (see "Sign-off figures", Supply). |
 | VSS | ground | ground and substrate |
 
 ## Devices
@@ -671,9 +672,35 @@ Maxwell's formula for coaxial loops, and the sign flip of a mirrored instance.
 
 ## Package and stability
 
-The block is meant to work from a probed die to a bonded package: a VSS lead of 0 to 0.5 nH and a VCC lead of 0 to
-1 nH. The RF benches carry them as `lvss` and `lvcc`. The binding rows are judged at the nominal package, 0.2 nH
-in the ground (several ground bonds) and 1 nH in the supply (one bond and the package trace).
+The binding rows are met in the nominal package, 0.2 nH in the ground (several ground bonds) and 1 nH in the
+supply (one bond and the package trace). The RF benches carry the leads as `lvss` and `lvcc`. The input match
+rests on both leads. The VSS lead sits in series with Le (1.72 nH) in Q1's emitter loop, and S11 moves with the
+VCC lead as well, so the match is centred on the nominal pair. S11 misses -10 dB at 18 of the 54 corner and
+lead combinations (table below): on a probed die at fast_0, at every corner with a 0.5 nH VSS lead and no VCC
+lead, at the slow corners with a 0.5 nH VSS lead and any VCC lead, and at the slow corners with a 0.2 nH VSS lead
+and a VCC lead shorter than 1 nH. typ_0 with 0.2 nH and no VCC lead, and typ_0 and typ_85 with 0.5 nH in both
+leads, miss as well. S21 and NF hold over the whole range, with the least S21 12.18 dB (0.5 nH VSS, 1 nH VCC)
+and the worst NF 2.96 dB (0.5 nH VSS, no VCC lead), both at slow_85. Only the two mu rows are judged over the
+whole range (below).
+
+Greatest S11 from 2.40 to 2.48 GHz in dB, against the -10 dB row, with the misses in bold. These are experiment
+runs of `benches/sp.sp` and `benches/noise.sp` on the extracted netlist of `make lna` at each corner and lead
+pair, made by a script outside the repository through `kiemat.ngspice.run`, the function behind `python -m
+kiemat.ngspice BENCH --netlist build/extracted/lna.spice --include models/inductor2.lib --corner CORNER --param
+lvss=... --param lvcc=...`. At the nominal leads they give the figures of `make lna` (signoff sim op sp noise)
+to every digit printed.
+
+| lvss, lvcc | typ_0 | typ_85 | slow_0 | slow_85 | fast_0 | fast_85 |
+|---|---|---|---|---|---|---|
+| 0, 0 (probed die) | -13.18 | -14.88 | -11.75 | -11.67 | **-9.50** | -11.99 |
+| 0, 0.5 nH | -13.92 | -15.53 | -12.18 | -12.02 | -10.03 | -12.55 |
+| 0, 1 nH | -14.40 | -16.09 | -12.49 | -12.30 | -10.36 | -12.89 |
+| 0.2 nH, 0 | **-9.99** | -10.66 | **-8.85** | **-9.03** | -10.06 | -12.18 |
+| 0.2 nH, 0.5 nH | -11.67 | -12.14 | **-9.85** | **-9.84** | -12.27 | -14.60 |
+| 0.2 nH, 1 nH (nominal) | -12.75 | -13.37 | -10.54 | -10.49 | -12.69 | -15.45 |
+| 0.5 nH, 0 | **-7.04** | **-7.37** | **-6.43** | **-6.64** | **-7.95** | **-8.52** |
+| 0.5 nH, 0.5 nH | **-9.17** | **-9.21** | **-7.73** | **-7.74** | -11.71 | -11.81 |
+| 0.5 nH, 1 nH | -10.74 | -10.79 | **-8.62** | **-8.61** | -14.62 | -15.12 |
 
 Two rows of our own in `signoff/lna.toml` hold the Edwards-Sinsky stability factor mu at 1 or more from 0.1 to
 40 GHz, at every corner and at each of nine lead combinations (`at = {lvss = [0, 0.2, 0.5 nH], lvcc = [0, 0.5,
@@ -876,6 +903,27 @@ and at three of them 0.16 to 0.23 dB of NF. At the fast corners the schematic is
 snubber were set on the extraction. By the rates
 of "Path resistances" the measured paths account for about 0.12 dB of NF and 0.35 dB of S21 at slow_85. The rest
 of the difference was not broken down.
+
+### Supply
+
+The rows are judged at 1.5 V, and the VCE row at 1.65 V. The supply was stepped from 1.35 to 1.65 V in the
+nominal package with the op, sp and noise benches on the extracted netlist at the six corners. These are
+experiment runs through `kiemat.ngspice.run` with the corner's supply changed, as `--vdd` does, made as under
+"Package and stability". The 1.50 V line is `make lna`. The worst corner of each figure:
+
+| supply | worst NF | least S21 | greatest S11 | greatest Idd |
+|---|---|---|---|---|
+| 1.35 V | **3.03 dB** (slow_85) | **11.93 dB** (slow_85) | **-9.82 dB** (slow_85) | 1.627 mA (fast_85) |
+| 1.40 V | 2.98 dB (slow_85) | 12.19 dB (slow_85) | -10.07 dB (slow_85) | 1.736 mA (fast_85) |
+| 1.45 V | 2.94 dB (slow_85) | 12.42 dB (slow_85) | -10.29 dB (slow_85) | 1.844 mA (fast_85) |
+| 1.50 V | 2.90 dB (slow_85) | 12.62 dB (slow_85) | -10.49 dB (slow_85) | 1.951 mA (fast_85) |
+| 1.55 V | 2.87 dB (slow_85) | 12.81 dB (slow_85) | -10.66 dB (slow_0) | **2.057 mA** (fast_85) |
+| 1.60 V | 2.84 dB (slow_85) | 12.98 dB (slow_85) | -10.75 dB (slow_0) | **2.163 mA** (fast_85) |
+| 1.65 V | 2.82 dB (slow_85) | 13.14 dB (slow_85) | -10.82 dB (slow_0) | **2.268 mA** (fast_85) |
+
+Figures past a row's limit are in bold. At 1.35 V slow_0 misses S11 as well (-9.99 dB). At 1.65 V fast_0 draws
+2.169 mA, and the largest HBT VCE is 1.185 V (slow_0) against the 1.4 V row. mu at the nominal leads falls with
+the supply at fast_0, from 0.971 at 1.35 V to 0.910 at 1.65 V.
 
 ## Faults
 
