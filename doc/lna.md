@@ -676,12 +676,10 @@ The binding rows are met in the nominal package, 0.2 nH in the ground (several g
 supply (one bond and the package trace). The RF benches carry the leads as `lvss` and `lvcc`. The input match
 rests on both leads. The VSS lead sits in series with Le (1.72 nH) in Q1's emitter loop, and S11 moves with the
 VCC lead as well, so the match is centred on the nominal pair. S11 misses -10 dB at 18 of the 54 corner and
-lead combinations (table below): on a probed die at fast_0, at every corner with a 0.5 nH VSS lead and no VCC
-lead, at the slow corners with a 0.5 nH VSS lead and any VCC lead, and at the slow corners with a 0.2 nH VSS lead
-and a VCC lead shorter than 1 nH. typ_0 with 0.2 nH and no VCC lead, and typ_0 and typ_85 with 0.5 nH in both
-leads, miss as well. S21 and NF hold over the whole range, with the least S21 12.18 dB (0.5 nH VSS, 1 nH VCC)
-and the worst NF 2.96 dB (0.5 nH VSS, no VCC lead), both at slow_85. Only the two mu rows are judged over the
-whole range (below).
+lead combinations (table below), among them a probed die at fast_0 and every corner with a 0.5 nH VSS lead and
+no VCC lead. S21 and NF hold over the whole range, with the least S21 12.18 dB (0.5 nH VSS, 1 nH VCC) and the
+worst NF 2.96 dB (0.5 nH VSS, no VCC lead), both at slow_85. Only the two mu rows are judged over the whole
+range (below).
 
 Greatest S11 from 2.40 to 2.48 GHz in dB, against the -10 dB row, with the misses in bold. These are experiment
 runs of `benches/sp.sp` and `benches/noise.sp` on the extracted netlist of `make lna` at each corner and lead
@@ -906,10 +904,10 @@ of the difference was not broken down.
 
 ### Supply
 
-The rows are judged at 1.5 V, and the VCE row at 1.65 V. The supply was stepped from 1.35 to 1.65 V in the
-nominal package with the op, sp and noise benches on the extracted netlist at the six corners. These are
-experiment runs through `kiemat.ngspice.run` with the corner's supply changed, as `--vdd` does, made as under
-"Package and stability". The 1.50 V line is `make lna`. The worst corner of each figure:
+The supply was stepped from 1.35 to 1.65 V in the nominal package with the op, sp and noise benches on the
+extracted netlist at the six corners. These are experiment runs through `kiemat.ngspice.run` with the corner's
+supply changed, as `--vdd` does, made as under "Package and stability". The 1.50 V line is `make lna`. The worst
+corner of each figure:
 
 | supply | worst NF | least S21 | greatest S11 | greatest Idd |
 |---|---|---|---|---|
